@@ -14,10 +14,11 @@ build/rx_ctrl: rtl/rx_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # one block testbench at one corner, from the project's root
-block:
+block: controller
 	mkdir -p build/blocks/$(BLOCK)
 	$(PYTHON) scripts/corner.py $(CORNER) > build/blocks/$(BLOCK)/corner.spice
-	ngspice -b benches/blocks/$(BLOCK)_tb.sp > build/blocks/$(BLOCK)/$(CORNER).log 2>&1
+	sed 's#$$ROOT#$(CURDIR)#g' benches/blocks/$(BLOCK)_tb.sp > build/blocks/$(BLOCK)/run.sp
+	ngspice -b build/blocks/$(BLOCK)/run.sp > build/blocks/$(BLOCK)/$(CORNER).log 2>&1
 	grep -E "^[a-z_]+ += |failures" build/blocks/$(BLOCK)/$(CORNER).log
 
 link: controller

@@ -48,9 +48,14 @@ module rx_ctrl #(
             err   <= 1'b0;
         end else begin
             if (wake_count == WAKE_CYCLES) ready <= 1'b1;
-            valid <= ready;
-            err   <= ready & up & dn;
-            if (ready & (up ^ dn)) data <= up;
+            err <= ready & up & dn;
+
+            // the line level is unknown after a wake, so valid waits for the
+            // first lone decision and then stays up until the next sleep
+            if (ready & (up ^ dn)) begin
+                data  <= up;
+                valid <= 1'b1;
+            end
         end
     end
 
