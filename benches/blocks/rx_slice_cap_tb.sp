@@ -1,0 +1,51 @@
+rx_slice node capacitance: pad and replicas, for sizing the replica capacitors
+.include build/blocks/rx_slice_cap/corner.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/coupling.inc
+.include $ROOT/circuits/rx_slice.spice
+
+* supplies
+vvdda vdda 0 {vdd}
+vvdig vdig 0 {vdd}
+
+* clock held low, so both amplifiers stay in reset
+vclock clock_raw 0 0
+xclk clock_raw 0 0 vdig vdig clk sky130_fd_sc_hd__clkbuf_4
+vpreset preset_raw 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+xpreset preset_raw 0 0 vdig vdig preset sky130_fd_sc_hd__buf_2
+vpower_down pd_raw 0 0
+xpd pd_raw 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
+vfast fast_raw 0 0
+xfast fast_raw 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
+
+* sensor leg at rest, so the coupling capacitor counts on the pad
+rsensor 0 electrode 5k
+ccouple electrode pad {coupling_100mv}
+
+xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
+cwire_up up_b 0 40f
+cwire_dn dn_b 0 40f
+
+* 5 fC into each floating node in turn
+ipad 0 pad pulse(0 1u 60n 0.1n 0.1n 5n 1)
+iref_hi 0 xdut.ref_hi pulse(0 1u 100n 0.1n 0.1n 5n 1)
+iref_lo 0 xdut.ref_lo pulse(0 1u 140n 0.1n 0.1n 5n 1)
+
+.control
+set num_threads=1
+tran 0.05n 180n
+let charge = 1e-6*5.1e-9
+meas tran pad_before find v(pad) at=59n
+meas tran pad_after find v(pad) at=90n
+meas tran hi_before find v(xdut.ref_hi) at=99n
+meas tran hi_after find v(xdut.ref_hi) at=130n
+meas tran lo_before find v(xdut.ref_lo) at=139n
+meas tran lo_after find v(xdut.ref_lo) at=170n
+let pad_ff = charge/(pad_after - pad_before)*1e15
+let ref_hi_ff = charge/(hi_after - hi_before)*1e15
+let ref_lo_ff = charge/(lo_after - lo_before)*1e15
+let ratio_hi = 2*ref_hi_ff/pad_ff
+let ratio_lo = 2*ref_lo_ff/pad_ff
+print pad_ff ref_hi_ff ref_lo_ff ratio_hi ratio_lo
+.endc
+.end
