@@ -21,6 +21,10 @@ block: controller
 	ngspice -b build/blocks/$(BLOCK)/run.sp > build/blocks/$(BLOCK)/$(CORNER).log 2>&1
 	grep -E "^[a-z_]+ += |failures" build/blocks/$(BLOCK)/$(CORNER).log
 
+# coupling capacitors of the bench sensor, sized at tt
+coupling:
+	$(PYTHON) scripts/coupling.py --work $(or $(WORK),build/coupling)
+
 link: controller
 	signoff sim signoff/mikpad_rx.toml link --corner tt
 

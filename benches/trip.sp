@@ -29,6 +29,9 @@ ccouple electrode pad {coupling_100mv}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
 
+.param trip_floor_mv=20
+.param trip_ceiling_mv=80
+
 * tree input and wire
 xtree_up 0 up_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtree_dn 0 dn_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,21 +41,23 @@ chit_up hit_up 0 5f
 chit_dn hit_dn 0 5f
 
 .csparam half={vdd/2}
+.csparam window_floor={trip_floor_mv}
+.csparam window_ceiling={trip_ceiling_mv}
 
 .control
 set num_threads=1
 save v(clk) v(up_b) v(dn_b) v(pad) v(xdut.ref_hi) v(xdut.ref_lo) v(xdut.up_n)
 let missing = 0
 
-* window ends first: 20 mV must not trip and 80 mV must, on both sides
+* window ends first: the floor must not trip and the ceiling must, on both sides
 * 1.6 V at the sensor is a 100 mV step at tt
 let volts_per_mv = 1.6/100
-let step_up = 20
-let step_dn = 20
-let lo_up = 20
-let hi_up = 80
-let lo_dn = 20
-let hi_dn = 80
+let step_up = window_floor
+let step_dn = window_floor
+let lo_up = window_floor
+let hi_up = window_ceiling
+let lo_dn = window_floor
+let hi_dn = window_ceiling
 let run = 0
 let outside = 0
 
@@ -66,8 +71,8 @@ let ref_kick_mv = 0
 let kick_difference_mv = 0
 while run lt 9
   if run eq 1
-    let step_up = 80
-    let step_dn = 80
+    let step_up = window_ceiling
+    let step_dn = window_ceiling
   end
   if run gt 1
     let step_up = (lo_up + hi_up)/2
@@ -130,6 +135,10 @@ while run lt 9
     let outside = outside + (1 - tripped_up) + (1 - tripped_dn)
     let dev_hi_up = dev_up
     let dev_hi_dn = dev_dn
+    if outside gt 0
+      echo "trip: a trip point lies outside the $&window_floor to $&window_ceiling mV window"
+      quit 1
+    end
   end
   if run gt 1
     if tripped_up
@@ -152,10 +161,6 @@ end
 
 if missing gt 0
   echo "trip: $&missing measures found nothing"
-  quit 1
-end
-if outside gt 0
-  echo "trip: a trip point lies outside the 20 to 80 mV window"
   quit 1
 end
 let trip_up_mv = (dev_lo_up + dev_hi_up)/2

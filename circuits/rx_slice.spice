@@ -6,7 +6,7 @@
 .subckt rx_slice vdda vssa pad clk pd fast preset up_b dn_b hit_up hit_dn
 
 * header
-* Long channels keep the off current near 1 nA at ff_hot. The rail decap carries the
+* Long channels keep the off current near 30 pA at ff_hot. The rail decap carries the
 * amplifiers' decision current, so the header only refills it between clock edges.
 xhead0 vsw pd vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 x 8/0.5: under 40 mV of droop
 xhead1 vsw pd vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

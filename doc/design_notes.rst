@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each entry is a failure met while designing: what failed, its cause and its fix. Figures are from the schematic with estimated wire loads, from the block testbench or deck named in the entry, run once at the corner given.
+
+Receiver slice
+--------------
+
+Floating tail returned its charge late
+   With the StrongARM tail left floating in reset, the pad rose 93 mV after the falling edge and kept creeping up by 13 mV over the next 25 ns while it floated (``trip`` at tt). The tail charges through the input devices towards a threshold below the inputs, in weak inversion, and hands their channel charge back to the gates long after the pad is released. Because the charge depends on each gate's own overdrive, the trip points moved out to 147 and -17 mV. The tail now has its own reset pMOS, so the input devices turn off within 0.5 ns of the falling edge.
+
+``pre`` fell before the returned charge had gone
+   With ``pre`` falling as soon as both amplifiers reset, the returned channel charge still landed on floating nodes: the pad rose 128 mV, the replicas 142 and 120 mV, and both trip points sat near 60 mV at tt. The two NORs of the self-setting gate now pull up through long-channel pMOS (0.42/3 um in series) into a small gate capacitor, so ``pre`` falls about 8 ns after the falling edge at tt and about 15 ns at ss_cold, before the sensor edge at 25 ns. With 0.42/8 um devices ``pre`` fell 24 ns after the edge at tt, which is too close to the sensor edge.
+
+Slow inputs on the OAI21
+   The slow rise of the NOR outputs would draw crowbar current through a normally sized OAI21 for several nanoseconds each cycle. The OAI21 uses minimum devices, which still drive the four precharge gates in well under a nanosecond.
+
+Precharge gate at VDD/2 and ss_cold
+   At ss_cold and 1.62 V the 8/0.35 um nMOS gate, with its body at vssa, barely conducted near 0.85 V. The upper replica was still 37 mV off its tap when ``pre`` fell, and ``slice_step`` missed both UP steps at ss_cold. The cause is body effect on a source near VDD/2. Both bodies of the gate are now tied to ``ref``, so the nMOS works at its zero-bias threshold. The gate then settles pad and replicas to 0.1 mV within 10 ns at ss_cold, and it was made four times narrower (2/0.35 um nMOS, 2/0.15 um pMOS), which cut the charge injected at turn-off from about 21 to 9 mV. The nMOS needs an isolated p-well in the layout.
+
+Replica sized by estimate
+   With 87 fF replica capacitors the replica kicked 5 mV more than the pad at the rising edge (``trip`` at tt). ``rx_slice_cap`` now measures the node capacitance of the built slice by a 5 fC charge step: the pad node is 215.5 fF with the 100 mV coupling capacitor and each replica node 106.9 fF with a 92 fF capacitor, a ratio of 0.99. The capacitors are 93 fF.
+
+Faster input pairs were slower
+   At ss_cold the DN decision of a 100 mV step takes 5.7 ns from the slice's clock, because pad and lower replica sit near 0.7 V after the kick. Input pairs of 16/0.25, 6/0.75 and 8/1 um took 10.8, 7.3 and 8.9 ns in the same run of ``slice_step``, so the 8/0.5 um pair stays.
+
+Ladder and precharge
+--------------------
+
+Fast path with switches at VDD/2
+   A fast path made of a scaled string joined to the main taps would need switches at VDD/2, where the nMOS conducts at 190 to 400 kOhm um at ss_cold and the pMOS not at all. The fast path is a copy of the string scaled by 1/36 with its switches at the rails, and it drives vmid only. vhi and vlo follow through their own bars, so the spacing is always the main string's.
+
+Rail switches that do not track
+   Switches at the rails leave a DC error of VDD/2 x (Rn - Rp) / R, and the pMOS and nMOS resistances do not track across corners. Scaling both switches by the same factor as the resistors removes the error at every corner.
+
+Fast path too slow at 1/18
+   A copy scaled by 1/18 settled with a 21 ns time constant at ss_cold, 7.7 mV from final 100 ns after the release. The 1/36 copy gives 1.36 mV there, still over the 1 mV budget (``ladder`` testbench). This stays open.
+
+Fast path turn-off
+   When ``fast`` falls the fast path kicks vmid. With a small inverter on the pMOS gate the nMOS opened first and vmid jumped 52 mV at tt. Driving the nMOS from the inverted ``fast`` through a stronger inverter halved it, but 150 ns after the release the taps are still 13.5 to 34 mV from final, common to all three taps, because the main string's common-mode time constant is near 200 ns. A common error moves pad and replicas alike and not the spacing, which stays within 0.15 mV. This stays open.
+
+vmid residual from the sensor edges
+   The 21 fC that a stepped pad returns to vmid spreads over the three joined taps and recovers with the same 200 ns time constant, 4.7 to 6.9 mV at the end of the next precharge pulse against a 2 mV budget. The spacing residual is 0.10 to 0.15 mV.
+
+Leaky short pMOS
+   pfet_01v8 at l=0.15 leaks 57 nA/um at ff_hot with the full supply across it. Every pMOS that sits off across the full supply in power-down uses l=0.25 or longer.
+
+AND tree
+--------
+
+Output high before the first clock
+   The output latches power up with no defined state. The block testbench now starts in power-down, as the controller does in reset.
+
+Output dip at the falling edge
+   ``up`` and ``dn`` dipped to 0.93 of the supply at the falling edge and after wake-up. The latch supply rail sagged through its small header with nothing to decouple it. The precharge and keeper devices now run from vdda, and each switched rail has 1 pF of decoupling.
+
+Latch waking up high
+   After stronger rail clamps, a latch sometimes left power-down holding a high output at tt and ss_cold. A MIM capacitor of about 34 fF from each storage node to the rail sets the wake-up state low, at the cost of about 0.3 ns.
+
+clk_s high entering power-down
+   With the clock high at ss_cold, clk_s was still at 0.94 of the supply 5 ns after ``pd`` rose. Stronger rail clamps and a clock header of half the size fixed it.
+
+clk_s load estimate
+   The first testbench loaded clk_s with 350 fF. Eight amplifiers take 88 to 100 fF (four 1/0.15 um reset pMOS, the tail reset and a 4/0.15 um tail each), so the testbench now loads clk_s with eight StrongARM instances.
+
+Receive controller
+------------------
+
+Two edges for one
+   With adc_bridge thresholds at 0.3 and 0.7 of the supply, ``fast`` ended one rising edge early. Between the thresholds the bridge passes an unknown, and Verilog counts both 0 to x and x to 1 as rising edges. Both thresholds are at VDD/2.
+
+Slow ``pd``
+   ``pd`` rose 3.5 ns after ``sleep`` with a buf_4 driving about 2 pF. The controller's ``pd`` now leaves through a buf_8.
+
+Testbenches
+-----------
+
+ngspice control language
+   ``>`` and ``<`` in a ``let`` are output and input redirections, so comparisons are written ``gt`` and ``lt``. A vector made by ``let`` after a ``tran`` belongs to that run's plot and is gone after the next ``tran``, so results that outlive a run are made before the first one. A measure preset to -1 misread a settled voltage of -0.1 uV as missing, so presets are -999.

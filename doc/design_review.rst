@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was read before design work by reviewers who had no part in it, and again after each change to the architecture. Each finding below is a failing case worked by hand, with the fix that the plan took and the test or run that covers it. A row whose cover is not built yet says so, and the part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input gates of both amplifiers draw their channel charge from the floating pad when the tail turns on. With stiff taps the pad drops about 45 mV at tt and the trip points land near 90 and 10 mV. Charge returning at the falling edge is trapped or not depending on whether ``pre`` or the amplifier reset comes first.
+     - high
+     - Each amplifier compares the pad with a replica node sampled from its tap by the same kind of gate on the same ``pre``, at the same charge per farad. ``pre`` falls only after both amplifiers are back in reset and their returned charge has gone back to the taps (about 10 ns after the falling edge).
+     - ``trip`` rows at every corner and both supplies, with the pad and replica excursion at the rising edge printed; ``false_edges``; ``step_100mv``
+   * - R2
+     - The amplifier output that drives the tree wire carries 10 to 25 fF more than its twin, which is an offset of 30 mV or more and does not show on a bench of the amplifier alone.
+     - high
+     - Both outputs of each amplifier drive an identical buffer, and the unused buffer drives a twin of the tree wire. The latch, the self-setting gate and the tree hang on the buffered side only.
+     - ``trip`` bench, which carries the tree input device and wire
+   * - R3
+     - About 20 small gates with their outputs low leak 60 to 99 nA at ff, 85 C, so the macro lands at 103 to 144 nA against 100 nA.
+     - high
+     - A long-channel pMOS header for each slice and for the tree, opened by ``pd``, with the tree outputs clamped low.
+     - ``pd_current`` row at ff_hot (``sleep`` bench)
+   * - R4
+     - Bench logic on a fixed 1.8 V supply gives every pMOS that ``pd`` holds off 0.18 V of gate drive at 1.98 V, about 2.4 uA over the macro.
+     - high
+     - Every kit cell of every bench runs from its own digital supply at the corner's ``{vdd}``.
+     - every deck; ``sleep`` bench at ff_hot
+   * - R5
+     - With ``pd`` cleared on a clock edge and a two-flop synchroniser, the first bit came 540 to 590 ns after the release, and the reset value of ``data`` could pass as a received bit.
+     - high
+     - ``pd`` and ``fast`` follow ``sleep`` without a clock, ``preset`` is released on a falling edge, and the wake figure counts only a ``data`` of 1 after a detected UP.
+     - ``wake`` row; ``ctrl_cosim`` block testbench
+   * - R6
+     - With a 6 mV shift and 4 mV sigma the trip window keeps 2 mV of margin, while a 3-sigma figure from 30 samples scatters by about 1.6 mV.
+     - medium
+     - Input pair 8/0.5 um, latch devices of 1 um2, and a systematic budget of 4 mV after replica cancellation.
+     - ``trip_up`` and ``trip_dn`` rows, 30 samples, 3 sigma
+   * - R7
+     - A model fed with the offset of the amplifier alone misses the slice's own shift and disagrees with the transistors by far more than 10 mV.
+     - medium
+     - The model takes its offsets from seeded samples of the slice-level trip search, and its 50% step is held against the transistor macro.
+     - ``ber`` and ``model_agreement`` rows, once the model is built (pending)
+   * - R8
+     - 180 trip searches, 18 runs of a 60-cycle macro and the model could take 25 to 31 minutes on 8 cores.
+     - medium
+     - The trip search changes the source by ``alter`` in seven steps, and every bench is timed at ss_cold.
+     - CPU table in the README and the recorded time of each CI run
+   * - R9
+     - A search that resets between steps draws a new mismatch sample at each step, and a trip outside the search window comes back clamped to its end.
+     - medium
+     - The trip search alters the sensor sources without ``reset``, and a trip outside 20 to 80 mV fails the run.
+     - ``tests/test_trip_window.py``, which runs the deck with a window that the trip lies outside
+   * - R10
+     - The host raises ``sleep`` and stops the clock before another rising edge. A synchronous controller keeps ``ready``, the discharged pads cannot be decided after the wake, and the receiver never sets itself again.
+     - high
+     - ``sleep`` clears the wake counters, ``ready``, ``valid`` and ``data`` at once.
+     - ``ctrl_cosim`` case 3; ``wake`` row case 3
+   * - R11
+     - With ``fast`` ending at the first rising edge, a release 2 ns before an edge leaves the ladder on its own 170 ns time constant and the slow-corner amplifiers cannot decide.
+     - high
+     - ``fast`` ends at the second rising edge after the release (at least 100 ns), and the fast path settles the taps in 100 ns at ss_cold.
+     - ``ctrl_cosim`` case 2; ``wake`` row case 2; ``ladder`` block testbench
+   * - R12
+     - The step and delay rows are bound to the extracted slice, but a configuration of kind models judges a schematic as it stands.
+     - high
+     - A configuration of kind analog, ``rx_slice``, judges DRC, LVS and extraction, and its row fails until the slice is drawn.
+     - ``signoff/rx_slice.toml``
+   * - R13
+     - A replica made of a kit MIM capacitor moves 11% with the cap corner while the plate does not, which moved the UP trip to 55.8 mV at ss_cold and 39.7 mV at ff_hot.
+     - high
+     - Each replica is interconnect under the pad's shield, carried as an estimated load in the schematic until the slice is drawn. MIM serves the ladder only.
+     - ``trip`` rows at ss_cold and ff_hot at both supplies
+   * - R14
+     - A replica plate on met5 beside the pad faces the sensor and steps with the data edge.
+     - high
+     - The replicas lie under the pad's grounded met4 shield.
+     - the drawn slice, not drawn yet (pending)
+   * - R15
+     - A replica sized without the coupling capacitor is 5% small, which costs about 5 mV of margin, and no CI corner shows how a met3 replica tracks the met5 plate.
+     - medium
+     - Each replica is sized from a measurement of the built slice with the 100 mV bench's coupling capacitor on the pad, and a make target outside CI extracts the slice in Magic's low and high variants.
+     - ``rx_slice_cap`` block testbench; the extraction variants once the slice is drawn (pending)
+   * - R16
+     - A wake with the line high reports ``valid`` bits of 0 until the line falls and rises again.
+     - medium
+     - After a wake ``valid`` stays low until the first lone UP or DN after ``ready``.
+     - ``ctrl_cosim`` case 4; ``wake`` row case 4
+   * - R17
+     - With the slice undrawn and every row met on the schematic, a release could pass.
+     - high
+     - The analog configuration exists from the start with no layout, so its row stands open as ``rx_slice:spec:slice_step``.
+     - ``signoff run signoff/rx_slice.toml``
+
+A second reading of the plan against the specification raised three more cases. The first is R10 and the second is R11 above. The third, rows bound to the extracted slice held in a table that accepts schematics, is R12 and R17.
