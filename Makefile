@@ -2,7 +2,7 @@ CORNER ?= tt
 BLOCK ?= strongarm
 PYTHON ?= python3
 
-.PHONY: test link block coupling controller signoff clean
+.PHONY: test link wake stimulus block coupling controller signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -12,6 +12,11 @@ controller: build/rx_ctrl
 build/rx_ctrl: rtl/rx_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+stimulus: benches/link_stimulus.inc benches/wake_stimulus.inc
+
+benches/%_stimulus.inc: scripts/stimulus.py mikpad/stimulus.py mikpad/timing.py mikpad/lfsr.py
+	$(PYTHON) scripts/stimulus.py $* $@
 
 # one block testbench at one corner, from the project's root
 block: controller
@@ -25,10 +30,13 @@ block: controller
 coupling:
 	$(PYTHON) scripts/coupling.py --work $(or $(WORK),build/coupling)
 
-link: controller
-	signoff sim signoff/mikpad_rx.toml link --corner tt
+link: controller stimulus
+	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)
 
-signoff: controller
+wake: controller stimulus
+	signoff sim signoff/mikpad_rx.toml wake --corner $(CORNER)
+
+signoff: controller stimulus
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
 

@@ -22,16 +22,24 @@ def supply():
 
 
 def link():
-    waves = read_wrdata(os.path.join(run_folder(), "link.dat"), ["clk", "data", "valid"])
-    expected = lfsr_bits(timing.LINK_BITS)
-    first_fall = timing.fall(3)
-    print(f"bit_errors = {receive.bit_errors(waves, expected, first_fall, supply())}")
+    vdd = supply()
+    waves = read_wrdata(os.path.join(run_folder(), "link.dat"), ["clk", "up", "dn", "data", "valid", "err"])
+    errors = receive.bit_errors(waves, lfsr_bits(timing.LINK_BITS), timing.LINK_FIRST_FALL, vdd)
+    decisions = [(when - timing.SENSOR_AFTER_RISE + timing.PERIOD, 1 if level else -1)
+                 for when, level in timing.link_sensor_edges()]
+    delays = receive.decision_delays(waves, decisions, vdd)
+    print(f"bit_errors = {errors}")
+    print(f"missed_decisions = {delays.count(None)}")
+    print(f"delay_ns = {receive.worst_delay(delays) * 1e9:.3f}")
 
 
 def wake():
-    waves = read_wrdata(os.path.join(run_folder(), "wake.dat"),
-                        ["clk", "sleep", "sensor", "up", "data", "valid"])
-    print(f"wake_ns = {receive.wake_time(waves, supply()) * 1e9:.2f}")
+    vdd = supply()
+    waves = read_wrdata(os.path.join(run_folder(), "wake.dat"), ["clk", "sleep", "sensor", "data", "valid", "err"])
+    times = receive.wake_times(waves, vdd, len(timing.WAKE_CASES))
+    for case, value in zip(timing.WAKE_CASES, times):
+        print(f"wake_{case.name}_ns = {value * 1e9:.2f}")
+    print(f"wake_ns = {max(times) * 1e9:.2f}")
 
 
 FIGURES = {"link": link, "wake": wake}

@@ -19,8 +19,12 @@ def sample(waves, name, when, vdd):
     return int(level > vdd / 2)
 
 
+def flagged(waves, when, vdd):
+    return "err" in waves and sample(waves, "err", when, vdd) == 1
+
+
 def bit_errors(waves, expected, first_fall, vdd):
-    """Count expected bits that are wrong, not valid, or have no falling edge to carry them."""
+    """Count expected bits that are wrong, not valid, flagged by err, or have no falling edge to carry them."""
     edges = falling_edges(waves, vdd)
     errors = 0
     for index, bit in enumerate(expected):
@@ -33,48 +37,71 @@ def bit_errors(waves, expected, first_fall, vdd):
         if when > waves["time"][-1]:
             errors += 1
             continue
-        if sample(waves, "valid", when, vdd) != 1 or sample(waves, "data", when, vdd) != bit:
+        if (sample(waves, "valid", when, vdd) != 1 or sample(waves, "data", when, vdd) != bit
+                or flagged(waves, when, vdd)):
             errors += 1
     return errors
 
 
-def wake_time(waves, vdd):
-    """Release of sleep to the first data = 1 that follows a detected UP, with every later bit right.
+def decision_delays(waves, decisions, vdd):
+    """Clock rise to up or dn rise for each (nominal rising edge, direction), None where none is found."""
+    time = waves["time"]
+    clock_rises = crossings(time, waves["clk"], vdd / 2, 1)
+    outputs = {1: crossings(time, waves["up"], vdd / 2, 1), -1: crossings(time, waves["dn"], vdd / 2, 1)}
+    delays = []
+    for nominal, direction in decisions:
+        if direction not in outputs:
+            raise ValueError("a decision is +1 (up) or -1 (dn)")
+        near = clock_rises[np.abs(clock_rises - nominal) < timing.PERIOD / 4]
+        if len(near) != 1:
+            delays.append(None)
+            continue
+        rises = outputs[direction]
+        rises = rises[(rises > near[0]) & (rises < near[0] + timing.PERIOD / 2)]
+        delays.append(rises[0] - near[0] if len(rises) else None)
+    return delays
 
-    The expected bit at each falling edge is the sensor level at the rising edge before it.
+
+def worst_delay(delays):
+    found = [delay for delay in delays if delay is not None]
+    if not found:
+        raise WaveError("no expected decision reached up or dn")
+    return max(found)
+
+
+def wake_times(waves, vdd, cases, least_bits=4):
+    """Release of sleep to the first valid bit, for each of the expected number of releases.
+
+    Every bit sampled with valid high before the next sleep must equal the line level at the
+    rising edge that evaluated it, and valid must stay high once it has risen.
     """
     time = waves["time"]
     releases = crossings(time, waves["sleep"], vdd / 2, -1)
-    if len(releases) == 0:
-        raise WaveError("sleep is never released")
-    release = releases[-1]
-    edges = [edge for edge in falling_edges(waves, vdd)
-             if edge > release and edge + timing.SAMPLE_AFTER_FALL <= time[-1]]
-    if not edges:
-        raise WaveError("no falling edge after the release")
+    if len(releases) != cases:
+        raise WaveError(f"sleep is released {len(releases)} times, not {cases}")
+    sleeps = crossings(time, waves["sleep"], vdd / 2, 1)
+    valid_rises = crossings(time, waves["valid"], vdd / 2, 1)
+    edges = falling_edges(waves, vdd)
 
-    bits = []
-    for edge in edges:
-        when = edge + timing.SAMPLE_AFTER_FALL
-        sensor = value_at(time, waves["sensor"], edge - timing.PERIOD / 2) > timing.SENSOR_HIGH / 2
-        bits.append((edge, sample(waves, "valid", when, vdd), sample(waves, "data", when, vdd),
-                     sample(waves, "up", edge - 1e-9, vdd), int(sensor)))
-
-    first = None
-    for index, (edge, valid, data, up, sensor) in enumerate(bits):
-        if valid and data == 1 and up == 1 and sensor == 1:
-            first = index
-            break
-    if first is None:
-        raise WaveError("no data = 1 after a detected UP")
-    later = bits[first:]
-    if len(later) < 4:
-        raise WaveError("fewer than four bits follow the first correct bit")
-    wrong = [edge for edge, valid, data, up, sensor in later if not valid or data != sensor]
-    if wrong:
-        raise WaveError(f"bit wrong after the first correct one, at {wrong[0] * 1e9:.0f} ns")
-    rise = crossings(time, waves["data"], vdd / 2, 1)
-    rise = rise[(rise > bits[first][0] - 1e-9) & (rise < bits[first][0] + timing.PERIOD / 2)]
-    if len(rise) != 1:
-        raise WaveError("data does not rise once at the first correct bit")
-    return rise[0] - release
+    results = []
+    for number, release in enumerate(releases, 1):
+        later = sleeps[sleeps > release]
+        end = later[0] if len(later) else time[-1]
+        first = valid_rises[(valid_rises > release) & (valid_rises < end)]
+        if len(first) == 0:
+            raise WaveError(f"wake {number}: valid never rises after the release at {release * 1e9:.1f} ns")
+        bits = 0
+        for edge in edges[(edges > release) & (edges + timing.SAMPLE_AFTER_FALL < end)]:
+            when = edge + timing.SAMPLE_AFTER_FALL
+            if not sample(waves, "valid", when, vdd):
+                if bits:
+                    raise WaveError(f"wake {number}: valid falls at {edge * 1e9:.1f} ns")
+                continue
+            line = int(value_at(time, waves["sensor"], edge - timing.PERIOD / 2) > timing.SENSOR_HIGH / 2)
+            if sample(waves, "data", when, vdd) != line or flagged(waves, when, vdd):
+                raise WaveError(f"wake {number}: valid wrong bit at {edge * 1e9:.1f} ns")
+            bits += 1
+        if bits < least_bits:
+            raise WaveError(f"wake {number}: {bits} valid bits before the next sleep, fewer than {least_bits}")
+        results.append(first[0] - release)
+    return results

@@ -4,7 +4,7 @@ import pytest
 from mikpad import receive, timing
 from mikpad.lfsr import lfsr_bits
 from mikpad.waves import WaveError, crossings
-from tests.waveforms import VDD, clock, level_after, link_waves
+from tests.waveforms import VDD, link_waves, wake_waves
 
 
 def test_crossings_known_times():
@@ -55,64 +55,103 @@ def test_data_stuck_midway_fails():
         receive.bit_errors(waves, bits, timing.fall(3), VDD)
 
 
-def wake_waves(release_cycle, first_data_fall, bad_fall=None, up_seen=True):
-    """Sleep released 10 ns after a rising edge, sensor alternating from FIRST_BIT_RISE."""
-    time = np.arange(0, timing.rise(12), 0.5e-9)
-    release = timing.rise(release_cycle) + timing.RELEASE_AFTER_RISE
-    sensor_edges = [(timing.FIRST_BIT_RISE + timing.SENSOR_AFTER_RISE + k * timing.PERIOD, (k + 1) % 2)
-                    for k in range(8)]
-    sensor = level_after(time, sensor_edges) * timing.SENSOR_HIGH / VDD
-    data = []
-    up = []
-    for k in range(8):
-        edge = timing.fall(3 + k)
-        if edge >= first_data_fall:
-            level = (k + 1) % 2
-            if edge == bad_fall:
-                level = 1 - level
-            data.append((edge + 0.3e-9, level))
-        if k % 2 == 0 and up_seen:
-            up += [(timing.rise(3 + k) + 3e-9, 1), (timing.rise(4 + k), 0)]
-    valid = [(timing.fall(2) + 0.3e-9, 1)]
-    return {"time": time, "clk": clock(time), "sleep": level_after(time, [(release, 0)], initial=1),
-            "sensor": sensor, "up": level_after(time, up), "data": level_after(time, data),
-            "valid": level_after(time, valid)}
+def test_flagged_bit_counts_as_error():
+    bits = lfsr_bits(60)
+    waves = link_waves(bits)
+    flag = timing.fall(3 + 20)
+    waves["err"] = np.where((waves["time"] > flag) & (waves["time"] < flag + 60e-9), VDD, 0.0)
+    assert receive.bit_errors(waves, bits, timing.fall(3), VDD) == 1
 
 
-def test_wake_time_known_answer():
-    waves = wake_waves(0, timing.fall(3))
-    expected = (timing.fall(3) + 0.8e-9) - (timing.rise(0) + timing.RELEASE_AFTER_RISE + 0.5e-9)
-    assert receive.wake_time(waves, VDD) == pytest.approx(expected, abs=0.1e-9)
+def decisions(bits):
+    result, level = [], 0
+    for index, bit in enumerate(bits):
+        if bit != level:
+            result.append((timing.rise(3 + index), 1 if bit else -1))
+        level = bit
+    return result
 
 
-def test_wake_counts_from_the_last_release():
-    early = wake_waves(0, timing.fall(3))
-    waves = dict(early)
-    later_release = timing.rise(1) + timing.RELEASE_AFTER_RISE
-    waves["sleep"] = level_after(waves["time"], [(timing.rise(0) + 10e-9, 0), (timing.rise(0) + 20e-9, 1),
-                                                  (later_release, 0)], initial=1)
-    shorter = receive.wake_time(waves, VDD)
-    assert shorter == pytest.approx(receive.wake_time(early, VDD) - timing.PERIOD, abs=0.1e-9)
+def test_decision_delay_known_answer():
+    bits = [1, 0, 0, 1]
+    delays = [3e-9, 5e-9, 0, 2e-9]
+    found = receive.decision_delays(link_waves(bits, delays=delays), decisions(bits), VDD)
+    # clock edge sampled at 0.5 ns crosses 0.25 ns early, outputs cross mid-ramp 0.5 ns late
+    assert found == pytest.approx([3.75e-9, 5.75e-9, 2.75e-9], abs=0.01e-9)
 
 
-def test_late_first_bit_gives_longer_wake():
-    on_time = receive.wake_time(wake_waves(0, timing.fall(3)), VDD)
-    late = receive.wake_time(wake_waves(0, timing.fall(5)), VDD)
-    assert late == pytest.approx(on_time + 2 * timing.PERIOD, abs=0.1e-9)
+@pytest.mark.parametrize("delays, worst", [([3e-9, 6e-9], 6.75e-9), ([6e-9, 3e-9], 6.75e-9)])
+def test_worst_delay_either_order(delays, worst):
+    bits = [1, 0]
+    found = receive.decision_delays(link_waves(bits, delays=delays), decisions(bits), VDD)
+    assert receive.worst_delay(found) == pytest.approx(worst, abs=0.01e-9)
 
 
-def test_wrong_bit_after_first_fails():
+def test_swapped_direction_is_missing():
+    bits = [1, 0]
+    swapped = [(when, -direction) for when, direction in decisions(bits)]
+    found = receive.decision_delays(link_waves(bits, delays=[3e-9, 3e-9]), swapped, VDD)
+    assert found == [None, None]
     with pytest.raises(WaveError):
-        receive.wake_time(wake_waves(0, timing.fall(3), bad_fall=timing.fall(6)), VDD)
+        receive.worst_delay(found)
 
 
-def test_data_without_up_does_not_count():
-    with pytest.raises(WaveError):
-        receive.wake_time(wake_waves(0, timing.fall(3), up_seen=False), VDD)
+def test_bad_direction_fails():
+    with pytest.raises(ValueError):
+        receive.decision_delays(link_waves([1], delays=[3e-9]), [(timing.rise(3), 0)], VDD)
 
 
-def test_never_released_fails():
-    waves = wake_waves(0, timing.fall(3))
-    waves["sleep"] = np.full_like(waves["sleep"], VDD)
-    with pytest.raises(WaveError):
-        receive.wake_time(waves, VDD)
+def wake_expected(delay):
+    return 340.3e-9 + delay * timing.PERIOD
+
+
+def test_wake_times_known_answer():
+    times = receive.wake_times(wake_waves([0, 1]), VDD, 2)
+    assert times == pytest.approx([wake_expected(0), wake_expected(1)], abs=0.05e-9)
+
+
+def test_wake_wrong_bit_before_the_counted_one_fails():
+    with pytest.raises(WaveError, match="wake 2: valid wrong bit"):
+        receive.wake_times(wake_waves([0, 1], wrong_before=(1, 1)), VDD, 2)
+
+
+def test_wake_wrong_bit_after_the_first_fails():
+    with pytest.raises(WaveError, match="wake 1: valid wrong bit"):
+        receive.wake_times(wake_waves([0, 0], wrong_after=(0, 2)), VDD, 2)
+
+
+def test_wake_valid_dropping_fails():
+    with pytest.raises(WaveError, match="valid falls"):
+        receive.wake_times(wake_waves([0, 0], valid_drop=(1, 2)), VDD, 2)
+
+
+def test_wake_flagged_bit_fails():
+    waves = wake_waves([0, 0])
+    flag = timing.fall(3)
+    waves["err"] = np.where((waves["time"] > flag) & (waves["time"] < flag + 60e-9), VDD, 0.0)
+    with pytest.raises(WaveError, match="wake 1"):
+        receive.wake_times(waves, VDD, 2)
+
+
+def test_wake_without_valid_fails():
+    waves = wake_waves([0, 0])
+    waves["valid"] = np.zeros_like(waves["valid"])
+    with pytest.raises(WaveError, match="valid never rises"):
+        receive.wake_times(waves, VDD, 2)
+
+
+def test_wake_with_too_few_bits_fails():
+    with pytest.raises(WaveError, match="fewer than"):
+        receive.wake_times(wake_waves([0, 3]), VDD, 2)
+
+
+def test_wake_counts_releases():
+    with pytest.raises(WaveError, match="released 2 times"):
+        receive.wake_times(wake_waves([0, 0]), VDD, 4)
+
+
+def test_wake_data_stuck_midway_fails():
+    waves = wake_waves([0, 0])
+    waves["data"] = np.full_like(waves["data"], VDD / 2)
+    with pytest.raises(WaveError, match="neither low nor high"):
+        receive.wake_times(waves, VDD, 2)
