@@ -4,8 +4,13 @@ PYTHON ?= python3
 
 .PHONY: test link wake stimulus block coupling controller signoff clean
 
-test:
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 controller: build/rx_ctrl
 
@@ -30,13 +35,13 @@ block: controller
 coupling:
 	$(PYTHON) scripts/coupling.py --work $(or $(WORK),build/coupling)
 
-link: controller stimulus
+link: controller stimulus build/requirements.stamp
 	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)
 
-wake: controller stimulus
+wake: controller stimulus build/requirements.stamp
 	signoff sim signoff/mikpad_rx.toml wake --corner $(CORNER)
 
-signoff: controller stimulus
+signoff: controller stimulus build/requirements.stamp
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
 

@@ -21,6 +21,9 @@ Precharge gate at VDD/2 and ss_cold
 Replica sized by estimate
    With 87 fF replica capacitors the replica kicked 5 mV more than the pad at the rising edge (``trip`` at tt). ``rx_slice_cap`` now measures the node capacitance of the built slice by a 5 fC charge step: the pad node is 215.5 fF with the 100 mV coupling capacitor and each replica node 106.9 fF with a 92 fF capacitor, a ratio of 0.99. The capacitors are 93 fF.
 
+Replica tracking
+   No CI corner moves interconnect capacitance, so the trip shift per percent of replica error was taken from two runs of ``signoff sim signoff/mikpad_rx.toml trip --corner tt --samples 0 --at vdd=1.62`` on a copy of the project, one with both replica capacitors at 97.65 fF (+5%) and one with both at 88.35 fF (-5%). The UP trip point moved from 43.2 to 50.7 mV and the DN trip point from 47.3 to 40.3 mV, so each percent of replica error shifts the UP trip by +0.75 mV and the DN trip by -0.70 mV. A replica that comes out 5% large in extraction costs about 4 mV of the DN margin.
+
 Faster input pairs were slower
    At ss_cold the DN decision of a 100 mV step takes 5.7 ns from the slice's clock, because pad and lower replica sit near 0.7 V after the kick. Input pairs of 16/0.25, 6/0.75 and 8/1 um took 10.8, 7.3 and 8.9 ns in the same run of ``slice_step``, so the 8/0.5 um pair stays.
 
