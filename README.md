@@ -1,0 +1,116 @@
+# mikpad-rx
+
+mikpad-rx is a four-pad capacitive-link receiver hard macro for SKY130 at 1.8 V. It sits in a data-retrieval chip that reads a sensor node dropped face-to-face on its pads. The sensor couples each data edge onto the pad plates through a few femtofarads. Each pad is precharged to VDD/2, floats while the edge arrives, and is compared at the rising edge of the 10 MHz sense clock with ladder taps 50 mV above and below VDD/2 by two StrongARM amplifiers. A dynamic wired-AND tree merges the four pads into UP and DN, and the receive controller turns them into data with a one-bit saturating counter. The technique follows the self-setting edge sensing of "Sensor Data Retrieval Using Alignment Independent Capacitive Signaling" (section Proposed Approach).
+
+Two details set the circuit apart. The precharge is self-setting (`pre = preset | (done_up & done_dn)`): a slice returns its pad to VDD/2 as soon as both amplifiers have decided, with no delayed clock. The amplifiers never see a ladder tap directly. Each tap is sampled onto a replica node by the same kind of gate on the same `pre` pulse, and the replica holds half the pad node's capacitance, so kickback and charge injection land on both inputs of each amplifier alike.
+
+```
+ sensor ──┤├── pad[i] (48 um plate, 173 fF)
+ 5 kOhm   13.5 fF  │
+                   ▼
+   ┌──────────────── rx_slice[i], i = 0..3 ─────────────────┐
+   │ ladder (vhi, vmid, vlo) ─ precharge ─ ref_hi, pad, ref_lo │
+   │ strongarm UP: pad > ref_hi      strongarm DN: pad < ref_lo │
+   │ sr_latch x2, self-setting gate, pd header                 │
+   └──────────────┬──────────────────────────┬─────────────────┘
+                  │ up_b[i]                  │ dn_b[i]
+          ┌───────▼──────────────────────────▼───────┐
+          │ and_tree: clock driver, footed domino,    │
+          │ output latches, pd clamps                 │
+          └───────┬──────────────────────────┬───────┘
+                  │ up                       │ dn
+          ┌───────▼──────────────────────────▼───────┐
+ sleep ──►│ rx_ctrl (SystemVerilog)                   ├──► data, valid, ready, err
+ clk   ──►│ pd, fast, preset back to the slices       │
+          └───────────────────────────────────────────┘
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45 by `signoff`. No block is drawn yet, so no figure is from an extracted layout. Two runs made the table, both on 2026-12-22 with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row: run A is `signoff run signoff/mikpad_rx.toml` on commit c53f055 (25.6 min wall, 164 CPU-min on 8 cores), and run B is `signoff run signoff/rx_slice.toml` on commit 3d0136e.
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | A, schematic | met |
+| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | A, schematic | met |
+| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | A, schematic | met on the schematic, bound to the extracted slice |
+| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 36.9 to 68.5 mV | 68.5 mV at ff_hot, 1.98 V | A, schematic | met |
+| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 34.1 to 67.7 mV | 67.7 mV at ss_cold, 1.98 V | A, schematic | met |
+| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | A, schematic | met |
+| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 6.57 ns | ss_cold | A, schematic | met on the schematic, bound to the extracted slice |
+| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | A, schematic | met |
+| `pd_current`: analog supply current in power-down | at most 100 nA | 1.23 nA | ff_hot | A, schematic | met |
+| `active_power`: analog active power at 10 MHz | at most 140 uW | 119.5 uW | tt | A, schematic | met |
+| `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | B, schematic | pending, the slice is not drawn yet |
+| `ber`: log10 of the bit error rate, model | at most -9 | | | | pending, the model is not built yet |
+| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | | | | pending, the model is not built yet |
+| `ctrl_bench`, `ctrl_reset`: controller bench and reset test | 0 | | | | pending, not built yet |
+| `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | 0 violations, 0 ns | | | | pending, the flow is not built yet |
+| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | A, schematic | met |
+| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | A, schematic | missed |
+
+The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V, with a mismatch sigma of 2.9 to 3.5 mV in run A. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The other three cases give 253 to 341 ns.
+
+Rows on the pending list (`signoff/pending`) are not yet met or not yet built, and a release refuses them. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
+
+## Ports
+
+The receiver is rx_macro, the transistor-level part, with rx_ctrl beside it.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdda`, `vssa` | supply | analog supply, 1.62 to 1.98 V |
+| `pad[3:0]` | analog | pad plates |
+| `clk` | in | 10 MHz sense clock, 50% duty cycle |
+| `sleep` | in | power-down request, from the sense-clock domain |
+| `rst_n` | in | controller reset, active low |
+| `data` | out | received bit, updated on the falling clock edge |
+| `valid` | out | `data` holds a received bit |
+| `ready` | out | wake-up count finished, pads are being evaluated |
+| `err` | out | UP and DN in the same cycle, `data` held |
+| `up`, `dn` | out | AND-tree outputs, valid while `clk` is high |
+| `hit_up[3:0]`, `hit_dn[3:0]` | out | each slice's latched decision, for alignment and test |
+
+`pd`, `fast` and `preset` run from rx_ctrl to the slices inside the macro. `sleep` high powers the macro down at once without a clock: the ladders carry no current, each slice's header opens, the tree outputs are clamped low, and the clock may stop. After `sleep` falls, the ladder's fast path runs until the second rising edge (FAST_CYCLES = 2), `preset` is released and `ready` rises on the falling edge after WAKE_CYCLES = 2 rising edges, and `valid` rises with the first UP or DN after `ready`.
+
+## Getting started
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3 with the packages in `requirements.txt` (installed by `make`), and `signoff`, the sign-off tool that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+
+On a fresh machine these two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make link` | builds the controller for d_cosim and runs the main job: the whole macro with rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
+| `make test` | installs the Python packages and runs the tests that CI runs (`pytest`) |
+
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make signoff` both sign-off runs. `.ci/run` runs the tests, builds the controller, runs `signoff run` whole on each configuration in `signoff/` and prints the pending list.
+
+## Benches and CPU time
+
+Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time is for one run at ss_cold (1.62 V, -40 C) without mismatch, from `/usr/bin/time` around `signoff sim`, on this machine's 8 cores sharing other runs.
+
+| Bench | Circuit | Runs in CI | CPU time of one run at ss_cold |
+|---|---|---|---|
+| `trip` | one rx_slice, self-set cycle and a seven-step search by `alter` | 180 | 55 s |
+| `idle` | rx_macro, 60 idle cycles | 12 | 86 s |
+| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 57 s |
+| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 452 s |
+| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 391 s |
+| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 20 s |
+| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 9 s |
+
+Run A of `signoff run signoff/mikpad_rx.toml` took 25.6 min wall and 164 CPU-min, and run B of `signoff run signoff/rx_slice.toml` took 48 s wall and 4.7 CPU-min.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block: ladder, precharge, strongarm, sr_latch, rx_slice, and_tree, rx_macro |
+| `rtl/` | rx_ctrl.sv, the receive controller |
+| `benches/` | specification benches, block testbenches, the generated stimulus and coupling files |
+| `mikpad/` | Python measurements (LFSR, bit and wake figures, waveform reader) and the stimulus generator |
+| `scripts/` | command-line entries for the stimulus, the coupling sizing and block corners |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, their cases and the planted faults |
+| `doc/` | design review and design notes |
