@@ -11,10 +11,6 @@ SENSOR_EDGE = 2e-9
 SENSOR_HIGH = 1.6
 LINK_BITS = 60
 LOGIC_EDGE = 0.2e-9
-
-# the first sensor edge that a receiver released 10 ns after the first rising
-# edge can see, with WAKE_CYCLES = 2
-FIRST_BIT_RISE = FIRST_RISE + 2 * PERIOD
 SAMPLE_AFTER_FALL = 40e-9
 
 
