@@ -100,6 +100,9 @@ echo "idd_pd_na = $&idd_pd_na"
 echo "idd_first_half_na = $&idd_first_na"
 echo "idd_second_half_na = $&idd_second_na"
 echo "failures = $&failures"
+if failures gt 0
+  quit 1
+end
 .endc
 
 .end

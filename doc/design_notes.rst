@@ -80,3 +80,6 @@ Testbenches
 
 ngspice control language
    ``>`` and ``<`` in a ``let`` are output and input redirections, so comparisons are written ``gt`` and ``lt``. A vector made by ``let`` after a ``tran`` belongs to that run's plot and is gone after the next ``tran``, so results that outlive a run are made before the first one. A measure preset to -1 misread a settled voltage of -0.1 uV as missing, so presets are -999.
+
+Power-down current with the controls out of place
+   The ``sleep`` deck checked that ``pd`` and ``preset`` were high and the clock and ``fast`` low, but only printed the result, so a bench whose controls had not reached power-down would still have reported its supply current as ``idd_pd_na``. The deck now fails the run when a control is out of place.
