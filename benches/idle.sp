@@ -8,46 +8,21 @@ idle: false UP and DN over 60 cycles of rx_macro with the sensors still
 vvdda vdda 0 {vdd}
 vvdig vdig 0 {vdd}
 
-* clock and controls through kit cells
+* clock and controls
 vclock clock_raw 0 pulse(0 {vdd} 49.9n 0.2n 0.2n 49.8n 100n)
-xclk clock_raw 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 vpreset preset_raw 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-xpreset preset_raw 0 0 vdig vdig preset sky130_fd_sc_hd__buf_2
 vpower_down pd_raw 0 0
-xpd pd_raw 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
 vfast fast_raw 0 0
-xfast fast_raw 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 
 * sensors held at 0 V
 vsensor0 sensor0 0 0
 vsensor1 sensor1 0 0
 vsensor2 sensor2 0 0
 vsensor3 sensor3 0 0
-rsensor0 sensor0 electrode0 5k
-rsensor1 sensor1 electrode1 5k
-rsensor2 sensor2 electrode2 5k
-rsensor3 sensor3 electrode3 5k
-ccouple0 electrode0 pad0 {coupling_100mv}
-ccouple1 electrode1 pad1 {coupling_100mv}
-ccouple2 electrode2 pad2 {coupling_100mv}
-ccouple3 electrode3 pad3 {coupling_100mv}
 
-xdut vdda 0 pad0 pad1 pad2 pad3 clk pd fast preset up dn hit_up0 hit_up1 hit_up2 hit_up3
-+ hit_dn0 hit_dn1 hit_dn2 hit_dn3 rx_macro
+.param ccouple={coupling_100mv}
 
-* controller inputs and wire
-xload_up up 0 0 vdig vdig up_in sky130_fd_sc_hd__buf_2
-xload_dn dn 0 0 vdig vdig dn_in sky130_fd_sc_hd__buf_2
-cwire_up up 0 10f
-cwire_dn dn 0 10f
-chit_up0 hit_up0 0 5f
-chit_up1 hit_up1 0 5f
-chit_up2 hit_up2 0 5f
-chit_up3 hit_up3 0 5f
-chit_dn0 hit_dn0 0 5f
-chit_dn1 hit_dn1 0 5f
-chit_dn2 hit_dn2 0 5f
-chit_dn3 hit_dn3 0 5f
+.include $ROOT/benches/macro_fixture.inc
 
 .csparam half={vdd/2}
 

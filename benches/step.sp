@@ -11,15 +11,11 @@ step: +-step_mv on all four pads and on one pad alone, through rx_macro
 vvdda vdda 0 {vdd}
 vvdig vdig 0 {vdd}
 
-* clock and controls through kit cells
+* clock and controls
 vclock clock_raw 0 pulse(0 {vdd} 49.9n 0.2n 0.2n 49.8n 100n)
-xclk clock_raw 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 vpreset preset_raw 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-xpreset preset_raw 0 0 vdig vdig preset sky130_fd_sc_hd__buf_2
 vpower_down pd_raw 0 0
-xpd pd_raw 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
 vfast fast_raw 0 0
-xfast fast_raw 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 
 * sensors
 * all four pads step up at 225 ns and down at 325 ns, then pad 0 alone at 525 and
@@ -28,31 +24,8 @@ vsensor0 sensor0 0 pwl(0 0 225n 0 227n 1.6 325n 1.6 327n 0 525n 0 527n 1.6 625n 
 vsensor1 sensor1 0 pwl(0 0 225n 0 227n 1.6 325n 1.6 327n 0)
 vsensor2 sensor2 0 pwl(0 0 225n 0 227n 1.6 325n 1.6 327n 0)
 vsensor3 sensor3 0 pwl(0 0 225n 0 227n 1.6 325n 1.6 327n 0 825n 0 827n 1.6 925n 1.6 927n 0)
-rsensor0 sensor0 electrode0 5k
-rsensor1 sensor1 electrode1 5k
-rsensor2 sensor2 electrode2 5k
-rsensor3 sensor3 electrode3 5k
-ccouple0 electrode0 pad0 {ccouple}
-ccouple1 electrode1 pad1 {ccouple}
-ccouple2 electrode2 pad2 {ccouple}
-ccouple3 electrode3 pad3 {ccouple}
 
-xdut vdda 0 pad0 pad1 pad2 pad3 clk pd fast preset up dn hit_up0 hit_up1 hit_up2 hit_up3
-+ hit_dn0 hit_dn1 hit_dn2 hit_dn3 rx_macro
-
-* controller inputs and wire
-xload_up up 0 0 vdig vdig up_in sky130_fd_sc_hd__buf_2
-xload_dn dn 0 0 vdig vdig dn_in sky130_fd_sc_hd__buf_2
-cwire_up up 0 10f
-cwire_dn dn 0 10f
-chit_up0 hit_up0 0 5f
-chit_up1 hit_up1 0 5f
-chit_up2 hit_up2 0 5f
-chit_up3 hit_up3 0 5f
-chit_dn0 hit_dn0 0 5f
-chit_dn1 hit_dn1 0 5f
-chit_dn2 hit_dn2 0 5f
-chit_dn3 hit_dn3 0 5f
+.include $ROOT/benches/macro_fixture.inc
 
 .csparam half={vdd/2}
 
