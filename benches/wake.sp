@@ -62,15 +62,15 @@ tran 0.1n $&stop
 
 * pad, replicas and vmid of one slice at the end of the long sleep
 let failures = 0
-let pad_slept = -1
-let ref_hi_slept = -1
-let ref_lo_slept = -1
-let vmid_slept = -1
+let pad_slept = -999
+let ref_hi_slept = -999
+let ref_lo_slept = -999
+let vmid_slept = -999
 meas tran pad_slept find v(pad0) at=$&slept
 meas tran ref_hi_slept find v(xdut.xslice0.ref_hi) at=$&slept
 meas tran ref_lo_slept find v(xdut.xslice0.ref_lo) at=$&slept
 meas tran vmid_slept find v(xdut.xslice0.vmid) at=$&slept
-if pad_slept lt -0.5 or ref_hi_slept lt -0.5 or ref_lo_slept lt -0.5 or vmid_slept lt -0.5
+if pad_slept lt -900 or ref_hi_slept lt -900 or ref_lo_slept lt -900 or vmid_slept lt -900
   echo "wake: a level at the end of the long sleep is missing"
   let failures = failures + 1
 end

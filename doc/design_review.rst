@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design work by reviewers who had no part in it, and again after each change to the architecture. Each finding below is a failing case worked by hand, with the fix that the plan took and the test or run that covers it. A row whose cover is not built yet says so, and the part stands on ``signoff/pending``.
+The plan was read before design work by reviewers who had no part in it, and again after each change to the architecture. Each finding below is a failing case worked by hand, or simulated where the row says so, with the fix that the plan took and the test or run that covers it. A row whose cover is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - A configuration of kind analog, ``rx_slice``, judges DRC, LVS and extraction, and its row fails until the slice is drawn.
      - ``signoff/rx_slice.toml``
    * - R13
-     - A replica made of a kit MIM capacitor moves 11% with the cap corner while the plate does not, which moved the UP trip to 55.8 mV at ss_cold and 39.7 mV at ff_hot.
+     - A replica made of a kit MIM capacitor moves 11% with the cap corner while the plate does not, which moved the UP trip to 55.8 mV at ss_cold and 39.7 mV at ff_hot in the ``trip`` bench on the schematic with MIM replicas.
      - high
      - Each replica is interconnect under the pad's shield, carried as an estimated load in the schematic until the slice is drawn. MIM serves the ladder only.
      - ``trip`` rows at ss_cold and ff_hot at both supplies
