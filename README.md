@@ -100,7 +100,7 @@ Each bench is a plain ngspice deck in `benches/` that prints the figure names of
 | `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 20 s |
 | `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 9 s |
 
-Run A of `signoff run signoff/mikpad_rx.toml` took 25.6 min wall and 164 CPU-min, and run B of `signoff run signoff/rx_slice.toml` took 48 s wall and 4.7 CPU-min. The whole `.ci/run` on a clean clone of commit 4beb46a with an empty HOME took 27.7 min wall and 190 CPU-min, ended SIGNOFF OPEN on both configurations, and gave the same table as runs A and B.
+Run A of `signoff run signoff/mikpad_rx.toml` took 25.6 min wall and 164 CPU-min, and run B of `signoff run signoff/rx_slice.toml` took 48 s wall and 4.7 CPU-min. The whole `.ci/run` on a clean clone of commit 80533cc with an empty HOME took 23.2 min wall and 159 CPU-min, ended SIGNOFF OPEN on both configurations, and gave the same table as runs A and B.
 
 ## Repository
 
