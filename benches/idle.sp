@@ -2,7 +2,6 @@ idle: false UP and DN over 60 cycles of rx_macro with the sensors still
 
 .include $ROOT/benches/coupling.inc
 .include $ROOT/circuits/rx_macro.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 vvdda vdda 0 {vdd}

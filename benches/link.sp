@@ -3,7 +3,6 @@ link: 60 LFSR bits through rx_macro and rx_ctrl after a wake-up from reset
 .include $ROOT/benches/coupling.inc
 .include $ROOT/benches/link_stimulus.inc
 .include $ROOT/circuits/rx_macro.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * controller with its bridges and output buffers
 * The 300 ps d_cosim delay stands for the flops' clock to output, in place of the 1 ns default.

@@ -2,7 +2,6 @@ sleep: analog supply current of rx_macro in power-down with the clock stopped lo
 
 .include $ROOT/benches/coupling.inc
 .include $ROOT/circuits/rx_macro.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 vvdda vdda 0 {vdd}

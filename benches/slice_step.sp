@@ -2,7 +2,6 @@ slice_step: one rx_slice detecting +-100 mV pad steps after a self-set cycle
 
 .include $ROOT/benches/coupling.inc
 .include $ROOT/circuits/rx_slice.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param step_mv=100
 .param ccouple={step_mv == 75 ? coupling_75mv : coupling_100mv}

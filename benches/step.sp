@@ -2,7 +2,6 @@ step: +-step_mv on all four pads and on one pad alone, through rx_macro
 
 .include $ROOT/benches/coupling.inc
 .include $ROOT/circuits/rx_macro.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param step_mv=100
 .param ccouple={step_mv == 75 ? coupling_75mv : coupling_100mv}

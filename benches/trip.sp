@@ -2,7 +2,6 @@ trip: trip points of one rx_slice's two amplifiers by a search over the pad step
 
 .include $ROOT/benches/coupling.inc
 .include $ROOT/circuits/rx_slice.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 vvdda vdda 0 {vdd}

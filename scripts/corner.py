@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print an ngspice header that loads the kit at one corner, for block benches run outside signoff."""
+"""Print an ngspice header that loads the kit and its standard cells at one corner, for block benches run outside signoff."""
 import os
 import sys
 
@@ -15,7 +15,10 @@ CORNERS = {
 
 def header(name, vdd=None, mismatch=False):
     process, nominal_vdd, temp, res, cap = CORNERS[name]
-    root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        sys.exit("corner.py: PDK_ROOT is not set")
+    root = os.path.join(kit, "sky130A/libs.tech/combined")
     res_word = "nom" if res == "typical" else res
     cap_word = "nom" if cap == "typical" else cap
     lines = [
@@ -32,6 +35,7 @@ def header(name, vdd=None, mismatch=False):
     lines.append(f".include {root}/corners/{process}/specialized_cells.spice")
     lines.append(f".include {root}/rescap/res_{res}__cap_{cap}.spice")
     lines.append(f".include {root}/rescap/res_{res}__cap_{cap}__lin.spice")
+    lines.append(f".include {kit}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     lines.append(f".temp {temp}")
     lines.append(f".param vdd={vdd if vdd is not None else nominal_vdd}")
     return "\n".join(lines) + "\n"

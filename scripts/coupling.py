@@ -8,7 +8,6 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SENSOR_V = 1.6
 TARGETS_MV = (100.0, 75.0)
 FIRST_GUESS = 14e-15
@@ -25,7 +24,6 @@ DECK = """coupling: pad step of one rx_slice from the bench sensor at tt
 
 .include {header}
 .include {root}/circuits/rx_slice.spice
-.include {cells}
 
 * supplies
 vvdda vdda 0 {{vdd}}
@@ -156,7 +154,7 @@ def solve_capacitance(capacitance, step_mv, target_mv, sensor_v=SENSOR_V):
 def start_run(work, name, capacitance, header):
     deck = os.path.join(work, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(header=header, root=ROOT, cells=CELLS, sensor=SENSOR_V,
+        handle.write(DECK.format(header=header, root=ROOT, sensor=SENSOR_V,
                                  capacitance=capacitance))
     log = open(os.path.join(work, f"{name}.log"), "w")
     process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)

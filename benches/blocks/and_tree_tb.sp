@@ -1,6 +1,5 @@
 and_tree block testbench
 .include build/blocks/and_tree/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/strongarm.spice
 .include circuits/and_tree.spice
 

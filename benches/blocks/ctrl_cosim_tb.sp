@@ -1,6 +1,5 @@
 rx_ctrl wake-up testbench, Icarus through d_cosim, with the transistor and_tree
 .include build/blocks/ctrl_cosim/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/and_tree.spice
 
 * controller with its bridges and output buffers

@@ -1,7 +1,6 @@
 ladder block testbench: taps, wake-up, precharge disturbance, power-down current
 
 .include build/blocks/ladder/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/ladder.spice
 .include circuits/precharge.spice
 

@@ -1,6 +1,5 @@
 rx_slice node capacitance: pad and replicas, for sizing the replica capacitors
 .include build/blocks/rx_slice_cap/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/coupling.inc
 .include $ROOT/circuits/rx_slice.spice
 

@@ -1,7 +1,6 @@
 strongarm block testbench: delay, kickback, energy, clock load, offset
 
 .include build/blocks/strongarm/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/strongarm.spice
 .include circuits/sr_latch.spice
 

@@ -68,7 +68,7 @@ The receiver is rx_macro, the transistor-level part, with rx_ctrl beside it.
 | `valid` | out | `data` holds a received bit |
 | `ready` | out | wake-up count finished, pads are being evaluated |
 | `err` | out | UP and DN in the same cycle, `data` held |
-| `up`, `dn` | out | AND-tree outputs, valid while `clk` is high |
+| `up`, `dn` | out | AND-tree outputs, valid from about 2 ns after a rising `clk` edge and held by the output latches until the next rising edge |
 | `hit_up[3:0]`, `hit_dn[3:0]` | out | each slice's latched decision, for alignment and test |
 
 `pd`, `fast` and `preset` run from rx_ctrl to the slices inside the macro. `sleep` high powers the macro down at once without a clock: the ladders carry no current, each slice's header opens, the tree outputs are clamped low, and the clock may stop. After `sleep` falls, the ladder's fast path runs until the second rising edge (FAST_CYCLES = 2), `preset` is released and `ready` rises on the falling edge after WAKE_CYCLES = 2 rising edges, and `valid` rises with the first UP or DN after `ready`.
