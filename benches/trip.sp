@@ -27,6 +27,7 @@ rsensor sensor electrode 5k
 ccouple electrode pad {coupling_100mv}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
+cplate pad 0 173f $ 48 um met5 plate over the met4 shield
 
 .param trip_floor_mv=20
 .param trip_ceiling_mv=80
@@ -45,7 +46,7 @@ chit_dn hit_dn 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(up_b) v(dn_b) v(pad) v(xdut.ref_hi) v(xdut.ref_lo) v(xdut.up_n)
+save v(clk) v(up_b) v(dn_b) v(pad) v(xdut.xcore.ref_hi) v(xdut.xcore.ref_lo) v(xdut.xcore.up_n)
 let missing = 0
 
 * window ends first: the floor must not trip and the ceiling must, on both sides
@@ -110,12 +111,12 @@ while run lt 9
     let ref_before = -999
     let pad_decided = -999
     let ref_decided = -999
-    meas tran decided when v(xdut.up_n)=$&half rise=1 from=49n to=60n
+    meas tran decided when v(xdut.xcore.up_n)=$&half rise=1 from=49n to=60n
     meas tran pad_before find v(pad) at=49.7n
-    meas tran ref_before find v(xdut.ref_hi) at=49.7n
+    meas tran ref_before find v(xdut.xcore.ref_hi) at=49.7n
     if decided gt 0
       meas tran pad_decided find v(pad) at=$&decided
-      meas tran ref_decided find v(xdut.ref_hi) at=$&decided
+      meas tran ref_decided find v(xdut.xcore.ref_hi) at=$&decided
     end
     if decided lt -900 or pad_decided lt -900 or ref_decided lt -900
       let missing = missing + 1

@@ -45,6 +45,7 @@ rsensor sensor electrode 5k
 ccouple electrode pad {capacitance:.6g}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
+cplate pad 0 173f $ 48 um met5 plate over the met4 shield
 
 * tree input and wire
 xtree_up 0 up_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,7 +59,7 @@ chit_dn hit_dn 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(pad) v(xdut.pre)
+save v(clk) v(pad) v(xdut.xcore.pre)
 tran 0.05n 360n
 
 * The pad is read 1 ns before the clock crosses half supply, so the
@@ -80,7 +81,7 @@ while k lt 2
   let pre_max = -999
   meas tran pad_before find v(pad) at=$&before
   meas tran pad_after find v(pad) at=$&after
-  meas tran pre_max max v(xdut.pre) from=$&before to=$&after
+  meas tran pre_max max v(xdut.xcore.pre) from=$&before to=$&after
   if pad_before lt -900 or pad_after lt -900 or pre_max lt -900
     let missing = missing + 1
   end

@@ -22,13 +22,14 @@ rsensor 0 electrode 5k
 ccouple electrode pad {coupling_100mv}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
+cplate pad 0 173f $ 48 um met5 plate over the met4 shield
 cwire_up up_b 0 40f
 cwire_dn dn_b 0 40f
 
 * 5 fC into each floating node in turn
 ipad 0 pad pulse(0 1u 60n 0.1n 0.1n 5n 1)
-iref_hi 0 xdut.ref_hi pulse(0 1u 100n 0.1n 0.1n 5n 1)
-iref_lo 0 xdut.ref_lo pulse(0 1u 140n 0.1n 0.1n 5n 1)
+iref_hi 0 xdut.xcore.ref_hi pulse(0 1u 100n 0.1n 0.1n 5n 1)
+iref_lo 0 xdut.xcore.ref_lo pulse(0 1u 140n 0.1n 0.1n 5n 1)
 
 .control
 set num_threads=1
@@ -36,10 +37,10 @@ tran 0.05n 180n
 let charge = 1e-6*5.1e-9
 meas tran pad_before find v(pad) at=59n
 meas tran pad_after find v(pad) at=90n
-meas tran hi_before find v(xdut.ref_hi) at=99n
-meas tran hi_after find v(xdut.ref_hi) at=130n
-meas tran lo_before find v(xdut.ref_lo) at=139n
-meas tran lo_after find v(xdut.ref_lo) at=170n
+meas tran hi_before find v(xdut.xcore.ref_hi) at=99n
+meas tran hi_after find v(xdut.xcore.ref_hi) at=130n
+meas tran lo_before find v(xdut.xcore.ref_lo) at=139n
+meas tran lo_after find v(xdut.xcore.ref_lo) at=170n
 let pad_ff = charge/(pad_after - pad_before)*1e15
 let ref_hi_ff = charge/(hi_after - hi_before)*1e15
 let ref_lo_ff = charge/(lo_after - lo_before)*1e15
