@@ -41,27 +41,50 @@ chit_up hit_up 0 5f
 chit_dn hit_dn 0 5f
 
 .csparam half={vdd/2}
+.csparam supply={vdd}
 .csparam window_floor={trip_floor_mv}
 .csparam window_ceiling={trip_ceiling_mv}
 
 .control
 set num_threads=1
-save v(clk) v(up_b) v(dn_b) v(pad) v(xdut.xcore.ref_hi) v(xdut.xcore.ref_lo) v(xdut.xcore.up_n)
-let missing = 0
+save v(up_b) v(dn_b) v(pad) v(xdut.xcore.ref_hi) v(xdut.xcore.up_n)
 
-* window ends first: the floor must not trip and the ceiling must, on both sides
 * 1.6 V at the sensor is a 100 mV step at tt
 let volts_per_mv = 1.6/100
-let step_up = window_floor
-let step_dn = window_floor
-let lo_up = window_floor
-let hi_up = window_ceiling
-let lo_dn = window_floor
-let hi_dn = window_ceiling
-let run = 0
-let outside = 0
+
+* first bracket
+* The ladder is ratiometric, so the trip sits near 29 mV per volt of supply. The search
+* starts from a 30 mV bracket about that value, clipped to the window, and tests a bracket
+* end only when it would otherwise close on it untested. A bracket tested at both ends
+* inside the window holds the trip inside it too, so a window end is simulated only when
+* the search has been pushed out to it.
+let centre = 29*supply
+let lo_up = centre - 15
+let hi_up = centre + 15
+if lo_up lt window_floor
+  let lo_up = window_floor
+end
+if lo_up gt window_ceiling
+  let lo_up = window_ceiling
+end
+if hi_up gt window_ceiling
+  let hi_up = window_ceiling
+end
+if hi_up lt window_floor
+  let hi_up = window_floor
+end
+let lo_dn = lo_up
+let hi_dn = hi_up
+let tested_lo_up = 0
+let tested_hi_up = 0
+let tested_lo_dn = 0
+let tested_hi_dn = 0
 
 * results that outlive each run's plot must exist before the first one
+let step_up = 0
+let step_dn = 0
+let test_up = 1
+let test_dn = 1
 let dev_lo_up = 0
 let dev_hi_up = 0
 let dev_lo_dn = 0
@@ -69,40 +92,83 @@ let dev_hi_dn = 0
 let pad_kick_mv = 0
 let ref_kick_mv = 0
 let kick_difference_mv = 0
-while run lt 9
-  if run eq 1
-    let step_up = window_ceiling
-    let step_dn = window_ceiling
-  end
-  if run gt 1
+let outside = 0
+let run = 0
+
+while run le 16
+  * next step of each amplifier
+  let test_up = 1
+  let width_up = hi_up - lo_up
+  if width_up ge 1
     let step_up = (lo_up + hi_up)/2
-    let step_dn = (lo_dn + hi_dn)/2
+  else
+    if tested_hi_up eq 0
+      let step_up = hi_up
+    else
+      if tested_lo_up eq 0
+        let step_up = lo_up
+      else
+        let test_up = 0
+      end
+    end
   end
+  let test_dn = 1
+  let width_dn = hi_dn - lo_dn
+  if width_dn ge 1
+    let step_dn = (lo_dn + hi_dn)/2
+  else
+    if tested_hi_dn eq 0
+      let step_dn = hi_dn
+    else
+      if tested_lo_dn eq 0
+        let step_dn = lo_dn
+      else
+        let test_dn = 0
+      end
+    end
+  end
+  if test_up eq 0 and test_dn eq 0
+    break
+  end
+  if run eq 16
+    echo "trip: the search did not close in $&run runs"
+    quit 1
+  end
+
+  * A closed amplifier keeps its last step. With DN closed the run ends after the UP
+  * decision at 150 ns.
   let amp_up = step_up*volts_per_mv
   let amp_dn = -step_dn*volts_per_mv
   alter @vsense_up[pulse] = [ 0 $&amp_up 125n 2n 2n 1u 2u ]
   alter @vsense_dn[pulse] = [ 0 $&amp_dn 225n 2n 2n 1u 2u ]
-  tran 0.1n 260n
+  if test_dn
+    tran 0.1n 258n
+  else
+    tran 0.1n 158n
+  end
 
+  * decisions, each judged within 8 ns of its edge
+  let missing = 0
   let up_level = -999
-  let dn_level = -999
   let pad_up = -999
-  let pad_dn = -999
   let rest_up = -999
-  let rest_dn = -999
-  meas tran up_level max v(up_b) from=145n to=190n
-  meas tran dn_level max v(dn_b) from=245n to=258n
+  meas tran up_level max v(up_b) from=145n to=158n
   meas tran pad_up find v(pad) at=149.7n
-  meas tran pad_dn find v(pad) at=249.7n
   meas tran rest_up find v(pad) at=124.7n
-  meas tran rest_dn find v(pad) at=224.7n
-  if up_level lt -900 or dn_level lt -900 or pad_up lt -900 or pad_dn lt -900 or rest_up lt -900 or rest_dn lt -900
+  if up_level lt -900 or pad_up lt -900 or rest_up lt -900
     let missing = missing + 1
   end
-  let tripped_up = up_level gt half
-  let tripped_dn = dn_level gt half
-  let dev_up = (pad_up - rest_up)*1000
-  let dev_dn = (rest_dn - pad_dn)*1000
+  if test_dn
+    let dn_level = -999
+    let pad_dn = -999
+    let rest_dn = -999
+    meas tran dn_level max v(dn_b) from=245n to=258n
+    meas tran pad_dn find v(pad) at=249.7n
+    meas tran rest_dn find v(pad) at=224.7n
+    if dn_level lt -900 or pad_dn lt -900 or rest_dn lt -900
+      let missing = missing + 1
+    end
+  end
 
   * pad and replica excursion at the self-set edge, where the UP amplifier decides
   if run eq 0
@@ -118,7 +184,7 @@ while run lt 9
       meas tran pad_decided find v(pad) at=$&decided
       meas tran ref_decided find v(xdut.xcore.ref_hi) at=$&decided
     end
-    if decided lt -900 or pad_decided lt -900 or ref_decided lt -900
+    if decided lt -900 or pad_before lt -900 or ref_before lt -900 or pad_decided lt -900 or ref_decided lt -900
       let missing = missing + 1
     end
     let pad_kick_mv = (pad_decided - pad_before)*1000
@@ -126,43 +192,73 @@ while run lt 9
     let kick_difference_mv = pad_kick_mv - ref_kick_mv
   end
 
-  if run eq 0
-    let outside = outside + tripped_up + tripped_dn
-    let dev_lo_up = dev_up
-    let dev_lo_dn = dev_dn
+  if missing gt 0
+    echo "trip: $&missing measures found nothing in run $&run"
+    quit 1
   end
-  if run eq 1
-    let outside = outside + (1 - tripped_up) + (1 - tripped_dn)
-    let dev_hi_up = dev_up
-    let dev_hi_dn = dev_dn
-    if outside gt 0
-      echo "trip: a trip point lies outside the $&window_floor to $&window_ceiling mV window"
-      quit 1
-    end
-  end
-  if run gt 1
-    if tripped_up
+
+  * brackets
+  * A trip at the lower end, or none at the upper one, moves that end out to the window.
+  if test_up
+    let dev_up = (pad_up - rest_up)*1000
+    if up_level gt half
       let hi_up = step_up
+      let tested_hi_up = 1
       let dev_hi_up = dev_up
+      if step_up le window_floor
+        let outside = outside + 1
+      end
+      if step_up le lo_up
+        let lo_up = window_floor
+        let tested_lo_up = 0
+      end
     else
       let lo_up = step_up
+      let tested_lo_up = 1
       let dev_lo_up = dev_up
-    end
-    if tripped_dn
-      let hi_dn = step_dn
-      let dev_hi_dn = dev_dn
-    else
-      let lo_dn = step_dn
-      let dev_lo_dn = dev_dn
+      if step_up ge window_ceiling
+        let outside = outside + 1
+      end
+      if step_up ge hi_up
+        let hi_up = window_ceiling
+        let tested_hi_up = 0
+      end
     end
   end
+  if test_dn
+    let dev_dn = (rest_dn - pad_dn)*1000
+    if dn_level gt half
+      let hi_dn = step_dn
+      let tested_hi_dn = 1
+      let dev_hi_dn = dev_dn
+      if step_dn le window_floor
+        let outside = outside + 1
+      end
+      if step_dn le lo_dn
+        let lo_dn = window_floor
+        let tested_lo_dn = 0
+      end
+    else
+      let lo_dn = step_dn
+      let tested_lo_dn = 1
+      let dev_lo_dn = dev_dn
+      if step_dn ge window_ceiling
+        let outside = outside + 1
+      end
+      if step_dn ge hi_dn
+        let hi_dn = window_ceiling
+        let tested_hi_dn = 0
+      end
+    end
+  end
+  if outside gt 0
+    echo "trip: a trip point lies outside the $&window_floor to $&window_ceiling mV window"
+    quit 1
+  end
+
   let run = run + 1
 end
 
-if missing gt 0
-  echo "trip: $&missing measures found nothing"
-  quit 1
-end
 let trip_up_mv = (dev_lo_up + dev_hi_up)/2
 let trip_dn_mv = (dev_lo_dn + dev_hi_dn)/2
 let up_window_mv = hi_up - lo_up
