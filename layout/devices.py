@@ -20,6 +20,7 @@ CUTS = {
     "via4": ("met4", "met5", 0.80, 0.19, 0.31, 0.31),
 }
 STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24, "met5": 4.0}
 MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6, "poly": 0.15}
 
 LICON = 0.17
@@ -63,6 +64,11 @@ class Drawing:
             return self.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
         raise ValueError("wire: not straight")
 
+    def path(self, layer, points, width=None):
+        """Straight wires through a list of points, each leg horizontal or vertical."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.wire(layer, x1, y1, x2, y2, width)
+
     def port(self, layer, name, x, y, size=None):
         """A port label and pin on metal at one spot, with the metal under it."""
         size = size or max(MIN_WIDTH[layer], 0.3)
@@ -72,18 +78,22 @@ class Drawing:
             self.cell.shapes(self.index[kind]).insert(db.Text(name, db.Trans(grid(x), grid(y))))
 
     def via(self, x, y, lower, upper, horizontal=True):
-        """Cuts from one metal to another at one spot, with the enclosures each needs."""
+        """Cuts from one metal to another at one spot, with the enclosures and area each needs."""
         first, last = STACK.index(lower), STACK.index(upper)
         for level in range(first, last):
             cut = [name for name, spec in CUTS.items() if spec[0] == STACK[level]][0]
             below, above, size, enclose_below, enclose_above, enclose_wide = CUTS[cut]
             self.square(cut, x, y, size)
             for layer, enclose in ((below, enclose_below), (above, enclose_above)):
-                wide = max(enclose, enclose_wide if layer != "met5" else enclose)
-                half_x = size / 2 + (wide if horizontal else enclose)
-                half_y = size / 2 + (enclose if horizontal else wide)
-                half_x = max(half_x, MIN_WIDTH[layer] / 2)
-                half_y = max(half_y, MIN_WIDTH[layer] / 2)
+                wide = max(enclose, enclose_wide)
+                half_x = max(size / 2 + (wide if horizontal else enclose), MIN_WIDTH[layer] / 2)
+                half_y = max(size / 2 + (enclose if horizontal else wide), MIN_WIDTH[layer] / 2)
+                short = 2 * (half_y if horizontal else half_x)
+                long = max(2 * (half_x if horizontal else half_y), MIN_AREA[layer] / short)
+                if horizontal:
+                    half_x = grid(long / 2 + 0.0025) / 1000.0
+                else:
+                    half_y = grid(long / 2 + 0.0025) / 1000.0
                 self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
     def cut_line(self, cut, lower, upper, x1, y1, x2, y2):
