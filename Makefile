@@ -45,5 +45,15 @@ signoff: controller stimulus build/requirements.stamp
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
 
+.PHONY: window crossings
+
+# one slice against the sensor edge's lead, at tt, ss_cold and ff_hot
+window:
+	$(PYTHON) scripts/window.py --work build/window
+
+# each block's shortest testbench once at each crossing of the specification's ranges
+crossings:
+	$(PYTHON) scripts/crossings.py --work build/crossings
+
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ slice_step: one rx_slice detecting +-100 mV pad steps after a self-set cycle
 .include $ROOT/circuits/rx_slice.spice
 
 .param step_mv=100
+.param lead_ns=25
 .param ccouple={step_mv == 75 ? coupling_75mv : coupling_100mv}
 
 * supplies
@@ -20,8 +21,9 @@ xpd pd_raw 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
 vfast fast_raw 0 0
 xfast fast_raw 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 
-* sensor: up at 225 ns, down at 325 ns, up at 525 ns, down at 725 ns
-vsensor sensor 0 pwl(0 0 225n 0 227n 1.6 325n 1.6 327n 0 525n 0 527n 1.6 725n 1.6 727n 0)
+* sensor: up, down, up, down, each lead_ns ahead of the rising edges at 250, 350, 550 and 750 ns
+vsensor sensor 0 pwl(0 0 {(250-lead_ns)*1n} 0 {(252-lead_ns)*1n} 1.6 {(350-lead_ns)*1n} 1.6 {(352-lead_ns)*1n} 0
++ {(550-lead_ns)*1n} 0 {(552-lead_ns)*1n} 1.6 {(750-lead_ns)*1n} 1.6 {(752-lead_ns)*1n} 0)
 rsensor sensor electrode 5k
 ccouple electrode pad {ccouple}
 

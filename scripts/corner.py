@@ -10,6 +10,8 @@ CORNERS = {
     "ss_hot": ("ss", 1.62, 85, "high", "high"),
     "ff_cold": ("ff", 1.98, -40, "low", "low"),
     "ff_low_hot": ("ff", 1.62, 85, "low", "low"),
+    "ss_cold_rc_low": ("ss", 1.62, -40, "low", "low"),
+    "ff_hot_rc_high": ("ff", 1.98, 85, "high", "high"),
 }
 
 
