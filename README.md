@@ -86,6 +86,30 @@ On a fresh machine these two commands do all the set-up:
 
 `make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make signoff` both sign-off runs. `.ci/run` runs the tests, builds the controller, runs `signoff run` whole on each configuration in `signoff/` and prints the pending list.
 
+## Sensing window and crossings
+
+A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-22 used the schematic of slice_core without mismatch (144 runs, 28 CPU-min).
+
+| Corner | Leads with every decision right | Worst decision delay in the window |
+|---|---|---|
+| tt | 42 to 1 ns | 1.21 ns |
+| ss_cold | 39 to 1 ns | 5.73 ns |
+| ff_hot | 44 to 2 ns | 0.66 ns |
+
+An edge is therefore seen from 8, 11 and 6 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. At ff_hot an edge 1 ns ahead of the clock is missed.
+
+`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`. The run of 2026-12-22 used the schematic of slice_core (25 runs, 10.4 CPU-min) and wrote `build/crossings/crossings.csv`.
+
+| Block (testbench) | ss hot | ff cold | ff 1.62 V hot | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|
+| ladder (`ladder_tb`) | 3 failures | 2 failures | 2 failures | 2 failures | 3 failures |
+| strongarm (`strongarm_tb`) | pass | pass | pass | pass | pass |
+| and_tree (`and_tree_tb`) | pass | pass | pass | pass | pass |
+| slice (`slice_step`) | 0 errors | 0 errors | 0 errors | 0 errors | 0 errors |
+| macro (`step`), delay | 0 errors, 3.26 ns | 0 errors, 1.09 ns | 0 errors, 2.03 ns | 0 errors, 6.29 ns | 0 errors, 1.18 ns |
+
+The ladder misses its two open budgets at every crossing: the vmid residual is 4.5 to 5.4 mV against 2 mV, and the taps are 10.7 to 30.9 mV from final 150 ns after the release against 1 mV. At ss hot and at ff with high passives the taps are also 1.83 and 1.85 mV from final 100 ns after the release. Both budgets stay on the pending list with these figures.
+
 ## Benches and CPU time
 
 Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time is for one run at ss_cold (1.62 V, -40 C) without mismatch, from `/usr/bin/time` around `signoff sim`, on this machine's 8 cores sharing other runs.
