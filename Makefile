@@ -2,7 +2,7 @@ CORNER ?= tt
 BLOCK ?= strongarm
 PYTHON ?= python3
 
-.PHONY: test link wake stimulus block coupling controller signoff clean
+.PHONY: test link wake stimulus block coupling replica controller signoff clean
 
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
@@ -33,7 +33,11 @@ block: controller
 
 # coupling capacitors of the bench sensor, sized at tt
 coupling:
-	$(PYTHON) scripts/coupling.py --work $(or $(WORK),build/coupling)
+	$(PYTHON) scripts/coupling.py --work $(or $(WORK),build/coupling) --output $(or $(OUTPUT),benches/coupling.inc)
+
+# pad and replica node capacitance of one slice, at tt
+replica:
+	signoff sim benches/sizing/sizing.toml rx_slice_cap --corner tt --samples 0 -j 1 --out $(or $(WORK),build/replica)
 
 link: controller stimulus build/requirements.stamp
 	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)

@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
-"""Size the bench sensor's coupling capacitors at tt and write benches/coupling.inc."""
+"""Size the bench sensor's coupling capacitors at tt through signoff and write benches/coupling.inc."""
 import argparse
+import glob
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "benches/sizing/sizing.toml"
+BENCH = "coupling"
+CORNER = "tt"
 SENSOR_V = 1.6
 TARGETS_MV = (100.0, 75.0)
 FIRST_GUESS = 14e-15
@@ -18,96 +23,6 @@ FIGURES = ("rise_mv", "fall_mv", "pre_max_v")
 
 class CouplingError(Exception):
     pass
-
-
-DECK = """coupling: pad step of one rx_slice from the bench sensor at tt
-
-.include {header}
-.include {root}/circuits/rx_slice.spice
-
-* supplies
-vvdda vdda 0 {{vdd}}
-vvdig vdig 0 {{vdd}}
-
-* clock and controls through kit cells
-vclock clock_raw 0 pulse(0 {{vdd}} 49.9n 0.2n 0.2n 49.8n 100n)
-xclk clock_raw 0 0 vdig vdig clk sky130_fd_sc_hd__clkbuf_4
-vpreset preset_raw 0 pwl(0 {{vdd}} 100n {{vdd}} 100.2n 0)
-xpreset preset_raw 0 0 vdig vdig preset sky130_fd_sc_hd__buf_2
-vpower_down pd_raw 0 0
-xpd pd_raw 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
-vfast fast_raw 0 0
-xfast fast_raw 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
-
-* sensor: up at 225 ns, down at 325 ns, after a self-set cycle
-vsensor sensor 0 pwl(0 0 225n 0 227n {sensor} 325n {sensor} 327n 0)
-rsensor sensor electrode 5k
-ccouple electrode pad {capacitance:.6g}
-
-xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
-cplate pad 0 173f $ 48 um met5 plate over the met4 shield
-
-* tree input and wire
-xtree_up 0 up_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtree_dn 0 dn_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_up up_b 0 40f
-cwire_dn dn_b 0 40f
-chit_up hit_up 0 5f
-chit_dn hit_dn 0 5f
-
-.csparam half={{vdd/2}}
-
-.control
-set num_threads=1
-save v(clk) v(pad) v(xdut.xcore.pre)
-tran 0.05n 360n
-
-* The pad is read 1 ns before the clock crosses half supply, so the
-* amplifiers' kickback is not part of the step.
-let missing = 0
-let k = 0
-while k lt 2
-  let sensor_edge = 225e-9 + 100e-9*k
-  let before = sensor_edge - 0.1e-9
-  let clock_edge = -1
-  meas tran clock_edge when v(clk)=$&half rise=1 from=$&sensor_edge
-  if clock_edge lt 0
-    let missing = missing + 1
-    let clock_edge = sensor_edge + 25e-9
-  end
-  let after = clock_edge - 1e-9
-  let pad_before = -999
-  let pad_after = -999
-  let pre_max = -999
-  meas tran pad_before find v(pad) at=$&before
-  meas tran pad_after find v(pad) at=$&after
-  meas tran pre_max max v(xdut.xcore.pre) from=$&before to=$&after
-  if pad_before lt -900 or pad_after lt -900 or pre_max lt -900
-    let missing = missing + 1
-  end
-  if k eq 0
-    let rise_mv = (pad_after - pad_before)*1e3
-    let pre_worst = pre_max
-  else
-    let fall_mv = (pad_after - pad_before)*1e3
-    if pre_max gt pre_worst
-      let pre_worst = pre_max
-    end
-  end
-  let k = k + 1
-end
-
-if missing gt 0
-  echo "coupling: $&missing measures found nothing"
-  quit 1
-end
-echo "rise_mv = $&rise_mv"
-echo "fall_mv = $&fall_mv"
-echo "pre_max_v = $&pre_worst"
-.endc
-
-.end
-"""
 
 
 def parse_figures(text, names=FIGURES):
@@ -152,26 +67,48 @@ def solve_capacitance(capacitance, step_mv, target_mv, sensor_v=SENSOR_V):
     return node * target_mv / (swing_mv - target_mv)
 
 
-def start_run(work, name, capacitance, header):
-    deck = os.path.join(work, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(header=header, root=ROOT, sensor=SENSOR_V,
-                                 capacitance=capacitance))
-    log = open(os.path.join(work, f"{name}.log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    return process, log
+def extracted_cells(netlist):
+    """Cells that a run's cells.spice carries as extracted netlists, not as schematics."""
+    return re.findall(r"(?m)^\* (\S+), extracted by ", netlist)
 
 
-def finish_run(run, vdd):
-    process, log = run
+def netlist_words(extracted):
+    if not extracted:
+        return "the schematic"
+    return "the extracted " + ", ".join(extracted)
+
+
+def start_run(work, name, capacitance):
+    out = os.path.join(work, name)
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", "0", "-j", "1",
+               "--at", f"coupling_ff={capacitance * 1e15:.6g}", "--at", f"sensor_v={SENSOR_V:g}", "--out", out]
+    log = open(out + ".out", "w")
+    process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    return process, log, out
+
+
+def finish_run(run):
+    """Figures, pad step and conditions (supply, temperature, extracted cells) of one signoff run."""
+    process, log, out = run
     code = process.wait()
     log.close()
-    with open(log.name) as handle:
+    found = glob.glob(os.path.join(out, "spec", BENCH, "*", "run.log"))
+    if len(found) != 1:
+        raise CouplingError(f"signoff exited {code} with {len(found)} run logs, see {log.name}")
+    with open(found[0]) as handle:
         text = handle.read()
     if code != 0:
-        raise CouplingError(f"ngspice failed with exit {code}, see {log.name}")
+        raise CouplingError(f"signoff sim failed with exit {code}, see {log.name} and {found[0]}")
     figures = parse_figures(text)
-    return figures, pad_step_mv(figures, vdd)
+    supply = parse_figures(text, ("supply_v",))["supply_v"]
+    temperature = re.search(r"Doing analysis at TEMP = (\S+)", text)
+    if not temperature:
+        raise CouplingError(f"ngspice gave no analysis temperature, see {found[0]}")
+    with open(os.path.join(os.path.dirname(found[0]), "cells.spice")) as handle:
+        extracted = tuple(extracted_cells(handle.read()))
+    conditions = (supply, float(temperature.group(1)), extracted)
+    return figures, pad_step_mv(figures, supply), conditions
 
 
 def format_farads(capacitance):
@@ -183,9 +120,11 @@ def round_farads(capacitance):
     return round(capacitance * 1e15, 2) * 1e-15
 
 
-def write_include(path, values, checks):
-    lines = ["* generated by scripts/coupling.py at tt (1.8 V, 27 C) on one rx_slice with its tree load, "
-             "used at every corner"]
+def write_include(path, values, checks, conditions):
+    supply, temperature, extracted = conditions
+    lines = [f"* generated by scripts/coupling.py at {CORNER} ({supply:g} V, {temperature:g} C) on one rx_slice "
+             "with its tree load, used at every corner",
+             f"* simulated by signoff sim on {netlist_words(extracted)} ({CONFIG})"]
     for target in values:
         figures, step = checks[target]
         lines.append(f"* {target:.0f} mV: checked {step:.2f} mV "
@@ -202,18 +141,14 @@ def main():
     parser.add_argument("--output", default=os.path.join(ROOT, "benches/coupling.inc"))
     options = parser.parse_args()
     work = os.path.abspath(options.work)
+    output = os.path.abspath(options.output)
     os.makedirs(work, exist_ok=True)
-
-    header = os.path.join(work, "tt.spice")
-    text = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/corner.py"), "tt"],
-                          check=True, capture_output=True, text=True).stdout
-    with open(header, "w") as handle:
-        handle.write(text)
-    vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.M).group(1))
+    seen = set()
 
     # first run at the plan's estimate
-    figures, step = finish_run(start_run(work, "guess", FIRST_GUESS, header), vdd)
-    print(f"guess {format_farads(FIRST_GUESS)}: {step:.3f} mV")
+    figures, step, conditions = finish_run(start_run(work, "guess", FIRST_GUESS))
+    seen.add(conditions)
+    print(f"guess {format_farads(FIRST_GUESS)}: {step:.3f} mV on {netlist_words(conditions[2])}")
     values = {target: solve_capacitance(FIRST_GUESS, step, target) for target in TARGETS_MV}
 
     # check runs, both targets at once, re-solved from the last check when outside tolerance
@@ -221,13 +156,14 @@ def main():
     pending = list(TARGETS_MV)
     for attempt in range(MAX_CHECKS):
         values.update({target: round_farads(values[target]) for target in pending})
-        runs = {target: start_run(work, f"check{target:.0f}_{attempt}", values[target], header)
-                for target in pending}
-        for process, _ in runs.values():
+        runs = {target: start_run(work, f"check{target:.0f}_{attempt}", values[target]) for target in pending}
+        for process, _, _ in runs.values():
             process.wait()
         for target in pending:
-            checks[target] = finish_run(runs[target], vdd)
-            print(f"check {target:.0f} mV, {format_farads(values[target])}: {checks[target][1]:.3f} mV")
+            figures, step, conditions = finish_run(runs[target])
+            seen.add(conditions)
+            checks[target] = (figures, step)
+            print(f"check {target:.0f} mV, {format_farads(values[target])}: {step:.3f} mV")
         pending = [target for target in pending if abs(checks[target][1] - target) > TOLERANCE_MV]
         for target in pending:
             values[target] = solve_capacitance(values[target], checks[target][1], target)
@@ -235,8 +171,10 @@ def main():
             break
     if pending:
         raise CouplingError(f"no capacitor within {TOLERANCE_MV} mV of {pending} mV after {MAX_CHECKS} checks")
+    if len(seen) != 1:
+        raise CouplingError(f"the runs differ in supply, temperature or netlist: {sorted(seen)}")
 
-    write_include(options.output, values, checks)
+    write_include(output, values, checks, seen.pop())
     for target in TARGETS_MV:
         print(f"coupling_{target:.0f}mv = {format_farads(values[target])}")
 

@@ -1,6 +1,6 @@
 import pytest
 
-from scripts.coupling import CouplingError, pad_step_mv, parse_figures, solve_capacitance
+from scripts.coupling import CouplingError, extracted_cells, pad_step_mv, parse_figures, solve_capacitance
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 clock_edge          =  2.501542e-07
@@ -57,3 +57,10 @@ def test_wrong_sign_fails(rise, fall):
 def test_pad_not_floating_fails():
     with pytest.raises(CouplingError):
         pad_step_mv({"rise_mv": 100.0, "fall_mv": -100.0, "pre_max_v": 1.2}, 1.8)
+
+
+def test_names_extracted_cells():
+    schematic = "* The cells of bench coupling\n.subckt ladder vdda vssa pd fast vhi vmid vlo\n.ends ladder\n"
+    extracted = "* slice_core, extracted by Magic\n.subckt slice_core vdda vssa pad\n.ends slice_core\n"
+    assert extracted_cells(schematic) == []
+    assert extracted_cells(extracted + schematic) == ["slice_core"]
