@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Draws slice_core: writes its GDS and, with --png, a picture of it."""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from layout.amplifier import draw_amplifier, draw_latch  # noqa: E402
+from layout.control import draw_control  # noqa: E402
+from layout.devices import Drawing  # noqa: E402
+from layout.precharge import draw_precharge  # noqa: E402
+from layout.replica import draw_replicas  # noqa: E402
+
+AXIS = 22.3
+AMP_Y = 31.0
+AMP_WIDTH = 13.0
+AMP_HEIGHT = 18.0
+AXIS_GAP = 2.0
+LATCH_WIDTH = 6.3
+LATCH_GAP = 1.5
+LATCH_RISE = 9.3
+PRECHARGE_PAD_X = 7.085
+PRECHARGE_BOTTOM = 18.93
+CONTROL_X = 33.5
+REPLICA_WIDTH = 26.0
+# trimmed from the extracted node capacitances (make replica) to half the pad node
+REPLICA_HEIGHTS = (40.5, 40.25)
+REPLICA_GAP = 4.0
+REPLICA_Y = AMP_Y + AMP_HEIGHT + 3.5
+RAIL = 0.48
+TRUNK = 1.0
+
+
+def up(drawing, spot, top):
+    """Stacks vias from a port spot up to top and returns the spot's x and y."""
+    layer, x, y = spot
+    if layer != top:
+        drawing.via(x, y, layer, top, horizontal=False)
+    return x, y
+
+
+def draw(drawing):
+    d = drawing
+    labels = {}
+
+    # placement
+    up_x = AXIS - AXIS_GAP / 2 - AMP_WIDTH
+    dn_x = AXIS + AXIS_GAP / 2
+    amp_up = draw_amplifier(d, up_x, AMP_Y)
+    amp_dn = draw_amplifier(d, dn_x, AMP_Y, mirror=True)
+    latch_up = draw_latch(d, up_x - LATCH_GAP - LATCH_WIDTH, AMP_Y + LATCH_RISE)
+    latch_dn = draw_latch(d, dn_x + AMP_WIDTH + LATCH_GAP, AMP_Y + LATCH_RISE)
+    gates = draw_precharge(d, AXIS - PRECHARGE_PAD_X, PRECHARGE_BOTTOM)
+    control = draw_control(d, CONTROL_X, 0)
+    lid_x = AXIS - REPLICA_GAP / 2 - REPLICA_WIDTH - 3.0
+    tie, lid_top = draw_replicas(d, lid_x, REPLICA_Y, REPLICA_WIDTH, REPLICA_HEIGHTS, REPLICA_GAP,
+                                 (amp_up["in_b"][1], amp_dn["in_b"][1]), amp_up["in_b"][2])
+
+    # amplifier row rails, joined across the gaps and out to the trunks
+    row_left, row_right = lid_x + 1.3 - TRUNK / 2, dn_x + AMP_WIDTH + LATCH_GAP + LATCH_WIDTH + 1.5 + TRUNK / 2
+    low, high = AMP_Y + 0.4, AMP_Y + AMP_HEIGHT - 0.495
+    d.box("met1", row_left, low - RAIL / 2, row_right - TRUNK, low + RAIL / 2)
+    d.box("met1", up_x - LATCH_GAP - LATCH_WIDTH, high - RAIL / 2, row_right, high + RAIL / 2)
+    for latch in (latch_up, latch_dn):
+        x, y = up(d, latch["vssa"], "met2")
+        d.wire("met2", x, y, x, low)
+        d.via(x, low, "met1", "met2", horizontal=False)
+        x, y = up(d, latch["vsw"], "met2")
+        d.wire("met2", x, y, x, high)
+        d.via(x, high, "met1", "met2", horizontal=False)
+
+    # vssa: a trunk from the lid's tie down the left edge to the rail along the bottom
+    trunk_x = lid_x + 1.3
+    d.wire("met4", trunk_x, tie[2], trunk_x, 0.33, TRUNK)
+    d.via(trunk_x, low, "met1", "met4")
+    d.via(trunk_x, 0.33, "met3", "met4")
+    for spot in (gates["vssa"], control["vssa"]):
+        up(d, spot, "met3")
+    d.wire("met3", trunk_x, 0.33, control["vssa"][1], 0.33, 0.6)
+    labels["vssa"] = ("met4", trunk_x, 10.0)
+
+    # vsw: a trunk down the right edge to the header and the precharge inverters
+    vsw_x = row_right - TRUNK / 2
+    bottom_vsw = gates["vsw"][2]
+    d.wire("met4", vsw_x, high, vsw_x, bottom_vsw, TRUNK)
+    d.via(vsw_x, high, "met1", "met4")
+    d.via(vsw_x, bottom_vsw, "met3", "met4")
+    up(d, gates["vsw"], "met3")
+    d.wire("met3", gates["vsw"][1], bottom_vsw, vsw_x, bottom_vsw, 0.6)
+    x, y = up(d, control["vsw"], "met4")
+    d.wire("met4", x, y, x, bottom_vsw, 0.6)
+    d.via(x, bottom_vsw, "met3", "met4")
+    d.wire("met3", vsw_x, bottom_vsw, x, bottom_vsw, 0.6)
+
+    # vdda: the header's source and the precharge wells' ring
+    rail_y = 2.0
+    for spot in (gates["vdda"], control["vdda"]):
+        x, y = up(d, spot, "met4")
+        d.wire("met4", x, y, x, rail_y)
+        d.via(x, rail_y, "met3", "met4")
+    d.wire("met3", gates["vdda"][1], rail_y, control["vdda"][1], rail_y, 0.6)
+    labels["vdda"] = ("met3", gates["vdda"][1] + 2.0, rail_y)
+
+    # pad: up the axis from the pad gates to both amplifiers' a inputs
+    pad_x, pad_y = up(d, gates["pad"], "met4")
+    in_up, in_dn = amp_up["in_a"], amp_dn["in_a"]
+    d.wire("met4", pad_x, pad_y, pad_x, in_up[2])
+    d.via(pad_x, in_up[2], "met3", "met4")
+    for spot in (in_up, in_dn):
+        up(d, spot, "met3")
+    d.wire("met3", in_up[1], in_up[2], in_dn[1], in_dn[2])
+    labels["pad"] = ("met4", pad_x, pad_y + 3.0)
+
+    # replicas: from each b input down past the amplifier's edge and across to its precharge gate,
+    # so the route crosses no part of the amplifier on met3
+    route_y = AMP_Y - 0.8
+    for amp, net in ((amp_up, "ref_hi"), (amp_dn, "ref_lo")):
+        bx, by = up(d, amp["in_b"], "met4")
+        gx, gy = up(d, gates[net], "met4")
+        d.wire("met4", bx, by, bx, route_y)
+        d.via(bx, route_y, "met3", "met4")
+        d.wire("met3", bx, route_y, gx, route_y)
+        d.via(gx, route_y, "met3", "met4")
+        d.wire("met4", gx, route_y, gx, gy)
+
+    # clock to both amplifiers
+    clock_up, clock_dn = up(d, amp_up["clk"], "met3"), up(d, amp_dn["clk"], "met3")
+    d.wire("met3", clock_up[0], clock_up[1], clock_dn[0], clock_dn[1])
+    labels["clk"] = ("met3", AXIS, clock_up[1])
+
+    # decisions to the latches
+    decisions = (("up_p", amp_up["out_a"], latch_up["s"], AMP_Y + 11.0),
+                 ("up_n", amp_up["out_b"], latch_up["r"], AMP_Y + 13.5),
+                 ("dn_p", amp_dn["out_b"], latch_dn["s"], AMP_Y + 13.5),
+                 ("dn_n", amp_dn["out_a"], latch_dn["r"], AMP_Y + 11.0))
+    for net, out, latch, track in decisions:
+        ox, oy = up(d, out, "met4")
+        lx, ly = up(d, latch, "met4")
+        d.wire("met4", lx, ly, lx, track)
+        d.via(lx, track, "met3", "met4")
+        if abs(oy - track) > 1e-6:
+            d.via(ox, track, "met3", "met4")
+        d.wire("met3", ox, track, lx, track)
+
+    # decisions and pre down to the self-setting gate, one channel each above the gates
+    channels = {"up_p": 26.7, "up_n": 27.4, "dn_p": 28.1, "dn_n": 28.8, "pre": 29.5}
+    sources = {"up_p": amp_up["out_a"], "up_n": amp_up["out_b"], "dn_p": amp_dn["out_b"],
+               "dn_n": amp_dn["out_a"], "pre": gates["pre"]}
+    for net, channel in channels.items():
+        sx, sy = up(d, sources[net], "met4")
+        tx, ty = up(d, control[net], "met4")
+        d.wire("met4", sx, sy, sx, channel)
+        d.via(sx, channel, "met3", "met4")
+        d.wire("met3", sx, channel, tx, channel)
+        d.via(tx, channel, "met3", "met4")
+        d.wire("met4", tx, channel, tx, ty)
+
+    # outputs and controls labelled where they are
+    for name, spot in (("up_b", amp_up["buf_a"]), ("dn_b", amp_dn["buf_b"]), ("hit_up", latch_up["q"]),
+                       ("hit_dn", latch_dn["q"]), ("pd", control["pd"]), ("preset", control["preset"]),
+                       ("vhi", gates["vhi"]), ("vmid", gates["vmid"]), ("vlo", gates["vlo"])):
+        labels[name] = spot
+    for name, (layer, x, y) in labels.items():
+        d.port(layer, name, x, y)
+    return lid_top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+    drawing = Drawing("slice_core")
+    draw(drawing)
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    drawing.layout.write(args.gds)
+    if args.png:
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(args.gds)
+        view.max_hier()
+        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+        view.zoom_fit()
+        view.save_image(args.png, 800, 1100)
+
+
+if __name__ == "__main__":
+    main()
