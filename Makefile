@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: test link wake stimulus block coupling replica controller signoff clean
 
-test: build/requirements.stamp
+test: build/requirements.stamp layout
 	$(PYTHON) -m pytest -q tests
 
 build/requirements.stamp: requirements.txt
@@ -32,32 +32,47 @@ block: controller
 	grep -E "^[a-z_]+ += |failures" build/blocks/$(BLOCK)/$(CORNER).log
 
 # coupling capacitors of the bench sensor, sized at tt
-coupling:
+coupling: layout
 	$(PYTHON) scripts/coupling.py --work $(or $(WORK),build/coupling) --output $(or $(OUTPUT),benches/coupling.inc)
 
 # pad and replica node capacitance of one slice, at tt
-replica:
+replica: layout
 	signoff sim benches/sizing/sizing.toml rx_slice_cap --corner tt --samples 0 -j 1 --out $(or $(WORK),build/replica)
 
-link: controller stimulus build/requirements.stamp
+# the drawn slice core, written under build/; the committed plot is made by layout-plot
+layout: build/layout/slice_core.gds
+
+build/layout/slice_core.gds: layout/*.py build/requirements.stamp
+	$(PYTHON) layout/slice_core.py $@
+
+layout-plot:
+	$(PYTHON) layout/slice_core.py build/layout/slice_core.gds --png doc/slice_core.png
+
+link: controller layout stimulus build/requirements.stamp
 	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)
 
-wake: controller stimulus build/requirements.stamp
+wake: controller layout stimulus build/requirements.stamp
 	signoff sim signoff/mikpad_rx.toml wake --corner $(CORNER)
 
-signoff: controller stimulus build/requirements.stamp
+signoff: controller layout stimulus build/requirements.stamp
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
 
 .PHONY: window crossings
 
 # one slice against the sensor edge's lead, at tt, ss_cold and ff_hot
-window:
+window: layout
 	$(PYTHON) scripts/window.py --work build/window
 
 # each block's shortest testbench once at each crossing of the specification's ranges
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py --work build/crossings
+
+.PHONY: extract-variants
+
+# slice_core extracted in Magic's ngspice(hrhc) and ngspice(lrlc) styles, with the trip bench at tt at both supply ends
+extract-variants: layout
+	$(PYTHON) scripts/variants.py --work build/variants
 
 clean:
 	rm -rf build

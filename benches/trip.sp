@@ -27,7 +27,8 @@ rsensor sensor electrode 5k
 ccouple electrode pad {coupling_100mv}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
-cplate pad 0 173f $ 48 um met5 plate over the met4 shield
+.param plate_ff=173
+cplate pad 0 {plate_ff*1e-15} $ 48 um met5 plate over the met4 shield
 
 .param trip_floor_mv=20
 .param trip_ceiling_mv=80
@@ -136,23 +137,26 @@ while run le 16
   end
 
   * A closed amplifier keeps its last step. With DN closed the run ends after the UP
-  * decision at 150 ns.
+  * cycle's high phase.
   let amp_up = step_up*volts_per_mv
   let amp_dn = -step_dn*volts_per_mv
   alter @vsense_up[pulse] = [ 0 $&amp_up 125n 2n 2n 1u 2u ]
   alter @vsense_dn[pulse] = [ 0 $&amp_dn 225n 2n 2n 1u 2u ]
   if test_dn
-    tran 0.1n 258n
+    tran 0.1n 290n
   else
-    tran 0.1n 158n
+    tran 0.1n 190n
   end
 
-  * decisions, each judged within 8 ns of its edge
+  * decisions, each judged up to 10 ns before the falling edge
+  * A decision made anywhere in the high phase reaches the tree's output latch and the
+  * controller, so a slow decision near the trip point still counts as a trip. How fast
+  * the slice decides is the delay row's business.
   let missing = 0
   let up_level = -999
   let pad_up = -999
   let rest_up = -999
-  meas tran up_level max v(up_b) from=145n to=158n
+  meas tran up_level max v(up_b) from=145n to=190n
   meas tran pad_up find v(pad) at=149.7n
   meas tran rest_up find v(pad) at=124.7n
   if up_level lt -900 or pad_up lt -900 or rest_up lt -900
@@ -162,7 +166,7 @@ while run le 16
     let dn_level = -999
     let pad_dn = -999
     let rest_dn = -999
-    meas tran dn_level max v(dn_b) from=245n to=258n
+    meas tran dn_level max v(dn_b) from=245n to=290n
     meas tran pad_dn find v(pad) at=249.7n
     meas tran rest_dn find v(pad) at=224.7n
     if dn_level lt -900 or pad_dn lt -900 or rest_dn lt -900

@@ -24,10 +24,9 @@ xpre_hi vsw vssa ref_hi vhi pre precharge
 xpre_lo vsw vssa ref_lo vlo pre precharge
 
 * replicas
-* Interconnect under the pad's shield, sized to half the pad node (plate, gates and the
-* 100 mV bench's coupling capacitor), so the replica tracks the plate at every corner.
-cref_hi ref_hi vssa 93f
-cref_lo ref_lo vssa 93f
+* ref_hi and ref_lo carry met4 plates under a grounded met5 lid, drawn to half the pad node
+* (plate, gates and the 100 mV bench's coupling capacitor). They are interconnect with no
+* device, so only the extracted core carries them.
 
 * amplifiers
 xamp_up vsw vssa clk pad ref_hi up_p up_n strongarm
@@ -38,8 +37,8 @@ xhold_up vsw vssa up_p up_n hit_up sr_latch
 xhold_dn vsw vssa dn_p dn_n hit_dn sr_latch
 
 * tree drivers
-* Both outputs of each amplifier drive the same buffer and the same wire, so the latch
-* inside the amplifier sees equal loads whatever the tree adds.
+* Both outputs of each amplifier drive the same two-stage buffer, so the latch inside the
+* amplifier sees equal loads whatever the tree wire adds behind the second stage.
 xbup1 up_pb up_p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbup2 up_pb up_p vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbup3 up_b up_pb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/2: 50 fF of tree wire in 0.3 ns
@@ -48,7 +47,6 @@ xbun1 up_nb up_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xbun2 up_nb up_n vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbun3 up_nd up_nb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbun4 up_nd up_nb vsw vsw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cup_nd up_nd vssa 42f $ twin of the tree wire and input gate
 xbdp1 dn_pb dn_p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbdp2 dn_pb dn_p vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbdp3 dn_b dn_pb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,7 +55,6 @@ xbdn1 dn_nb dn_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xbdn2 dn_nb dn_n vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbdn3 dn_nd dn_nb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbdn4 dn_nd dn_nb vsw vsw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cdn_nd dn_nd vssa 42f
 
 * self-setting gate
 * pre = preset | (done_up & done_dn), built as two NORs and an OAI21. The NORs rise
@@ -83,12 +80,5 @@ xoa3 pre wait_dn oa_m vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xoa4 pre wait_up oa_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoa5 pre wait_dn oa_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoa6 oa_n preset_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire
-cw_ref_hi ref_hi vssa 3f
-cw_ref_lo ref_lo vssa 3f
-cw_pre pre vssa 8f
-cw_hit_up hit_up vssa 5f
-cw_hit_dn hit_dn vssa 5f
 
 .ends slice_core

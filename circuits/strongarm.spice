@@ -29,10 +29,4 @@ xopn outp lp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xonp outn ln vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xonn outn ln vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire
-cwlp lp vssa 2f
-cwln ln vssa 2f
-cwdp dp vssa 1f
-cwdn dn vssa 1f
-
 .ends strongarm

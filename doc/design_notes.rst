@@ -27,6 +27,29 @@ Replica tracking
 Faster input pairs were slower
    At ss_cold the DN decision of a 100 mV step takes 5.7 ns from the slice's clock, because pad and lower replica sit near 0.7 V after the kick. Input pairs of 16/0.25, 6/0.75 and 8/1 um took 10.8, 7.3 and 8.9 ns in the same run of ``slice_step``, so the 8/0.5 um pair stays.
 
+Drawn core
+----------
+
+Figures in this section are from the extracted core, through ``signoff sim`` without mismatch at the corner given, unless the entry says otherwise.
+
+Replica routes across the amplifier
+   The first assembly ran each replica's met3 route from its amplifier input across the amplifier, over the tail. The trip points at tt came out at 42.0 and 60.7 mV against 53.5 and 49.7 mV on the schematic (``trip``). The tail swings by about the supply at evaluation, and the replicas, at half the pad's capacitance, took the larger share of its coupling. The routes now drop past the amplifier's lower edge first.
+
+Input bars on opposite sides of the pair
+   With the routes moved, the trip points were 41.1 and 67.9 mV. In the amplifier the in_a gate bar left the pair towards the drains and the in_b bar towards the tail, so in_b coupled 0.80 fF to the tail and in_a 0.37 fF. Each input now leaves one island at the top and the other at the bottom, and both couple 0.68 to 0.70 fF to the tail, within 0.03 fF to every other net (48.6 and 60.9 mV).
+
+``pre`` beside the replica routes
+   The ``pre`` channel ran 0.4 um from both replica routes, so ``pre`` coupled 1.17 and 0.73 fF to the replicas and 0.37 fF to the pad. It falls while pad and replicas float, and kicked the replicas about ten times more per farad. ``pre`` now takes the lowest channel, and the trip points at tt are 53.0 and 50.3 mV.
+
+Replica plates sized by estimate
+   The first plates (26 by 42 um) gave replica nodes of 116.4 and 117.0 fF against a pad node of 226.9 fF (``make replica``), 2.6 and 3.1% large. Each plate's height is trimmed on its own. After the later changes the ratios are 1.001 and 1.003 with a pad node of 229.4 fF.
+
+Trip judged within 8 ns
+   The trip bench judged each decision within 8 ns of its clock edge. On the extracted core the DN amplifier at ss_cold decides more slowly than that near its trip point, so the search left its window at 80 mV. A decision made anywhere in the high phase reaches the tree latch and the controller, so decisions are now judged up to 10 ns before the falling edge, and the trip points at ss_cold and 1.62 V are 44.5 and 43.5 mV (schematic 45.9 and 44.9 mV). Speed is the delay row's concern.
+
+Slow DN decision at ss_cold
+   On the extracted core the DN decision of a 100 mV step at ss_cold takes 9.3 ns (``slice_step``, schematic 5.7 ns) and the macro's delay is 10.36 ns against 8 ns (``step``). The kick leaves the DN pair near its threshold, so every femtofarad on its inputs and inner nodes counts. Dropping the input-to-tail couplings from the extracted netlist gives 8.0 ns, dropping all amplifier-to-input couplings 7.3 ns, and dropping every parasitic but the inputs' also 7.3 ns. The first attempt, the balanced input bars, left the slice at 11.8 ns. The second, moving ``pre`` off the replicas, brought it to 9.3 ns. The row stays open.
+
 Ladder and precharge
 --------------------
 

@@ -97,5 +97,40 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - high
      - The analog configuration exists from the start with no layout, so its row stands open as ``rx_slice:spec:slice_step``.
      - ``signoff run signoff/rx_slice.toml``
+   * - R18
+     - Each precharge nMOS has its body at its own tap. Drawn in the common substrate its body would be vssa, LVS would fail, and the extracted gate left the upper replica 37 mV off its tap at ss_cold.
+     - high
+     - The nMOS sit in isolated p-wells, one for each of vhi, vmid and vlo, inside a deep n-well whose ring is tied to vdda. Each pMOS sits in its own n-well tied to its tap.
+     - LVS of the drawn core in ``signoff/rx_slice.toml``, which compares the bodies; ``slice_step`` on the extracted core at ss_cold
+   * - R19
+     - Every bench puts the sensor edge 25 ns ahead of the rising edge, so no figure says how early or late an edge may come.
+     - medium
+     - ``make window`` moves the edge of the one-slice step bench from 48 ns to 1 ns ahead at tt, ss_cold and ff_hot.
+     - the window recorded in the README
+   * - R20
+     - The delay row had about 1 ns of room on the schematic, and extraction adds wire to the latch and buffer nodes.
+     - high
+     - The StrongARM's inner nodes and buffer outputs are kept short in the layout, and the extracted delay at ss_cold is held against 7.2 ns before other layout work.
+     - ``delay`` row on the extracted core
+   * - R21
+     - The first cut's CI took 187 CPU-minutes, and the extracted core and the model make every run slower, which a 2-core machine cannot finish in time.
+     - high
+     - The trip search starts from a 30 mV bracket around the nominal trip and simulates the window ends only when it reaches them, which halves its cost. The whole CI is budgeted at 200 CPU-minutes.
+     - the CI time recorded in the README
+   * - R22
+     - The drawn core's schematic holds no replica or wire capacitors, so any run that includes it directly simulates replicas of about 10 fF.
+     - high
+     - Every run of a slice or of the macro goes through ``signoff sim``, which supplies the extracted core: the replica and coupling sizing, the trip-window test, the crossings, the window and the extraction variants. The children's block testbenches carry their own loads.
+     - ``benches/sizing/``, ``benches/crossings/``, ``benches/variants/`` and ``tests/test_trip_window.py``
+   * - R24
+     - Tap bars half as long again would not fail the bit error rate row, and a replica a third smaller would not fail ``slice_step``.
+     - medium
+     - The layout fault routes the pad to the UP amplifier's input only, which LVS refuses. The model fault draws the two bars around vmid twice as long.
+     - ``pad_one_gate`` fault in ``signoff/rx_slice.toml``; the model fault comes with the model (pending)
+   * - R25
+     - A met3 replica between grounded met2 and met4 grows 11% more than the met5 plate in Magic's high variant, which moves the UP trip by 6 to 9 mV.
+     - medium
+     - Each replica is a met4 plate over clear field under a grounded met5 lid, which shares the plate's dielectric, trimmed from the extraction to within 1% of half the pad node.
+     - ``make replica`` and ``make extract-variants``, recorded in the README
 
 A second reading of the plan against the specification raised three more cases. The first is R10 and the second is R11 above. The third, rows bound to the extracted slice held in a table that accepts schematics, is R12 and R17.

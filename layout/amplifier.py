@@ -37,6 +37,13 @@ def _pad(drawing, x, y, lower="met1", horizontal=False):
     return (x, y)
 
 
+def _hop(drawing, x, y):
+    """A via3 with its pads only, for a hop whose met3 and met4 wires give the area."""
+    drawing.square("via3", x, y, 0.2)
+    drawing.box("met3", x - 0.16, y - 0.19, x + 0.16, y + 0.19)
+    drawing.box("met4", x - 0.165, y - 0.19, x + 0.165, y + 0.19)
+
+
 def _close_implants(drawing):
     """Fills the implant gaps between neighbouring islands, which are narrower than the implant spacing."""
     for name in ("nsdm", "psdm"):
@@ -73,6 +80,9 @@ TAIL_Y = 1.6
 INPUT_Y = 3.9
 INPUT_W, INPUT_L = 4.0, 0.5
 TAIL_JOIN_Y = 4.4
+TAIL_RISE_Y = 2.85
+CROSS_Y = INPUT_Y + INPUT_W / 2
+HOP = 1.0
 PAIR_VIA_Y = 7.6
 SOURCE_JOG_Y = 9.0
 SOURCE_VIA_Y = 9.9
@@ -92,11 +102,13 @@ HIGH_RAIL = 17.505
 # amplifier: columns
 PAIR_INNER = 0.325
 PAIR_HALF = 0.29 + 2 * (INPUT_L + 0.28)
+LEG_X = 0.32
+FOOT_X = 1.69
 OUTER_VSW_X = 2.3
 TAIL_UP_X = 2.5
-IN_A_VIA_X = 2.65
 PORT_X = 5.6
 CLOCK_X = 6.2
+CLOCK_STUB_Y = 5.7
 
 # cross-coupled pairs, B A A B: (left edge, nMOS strips, pMOS strips, gate). The b devices sit
 # outside here and the a devices outside in the input pair, so dp and dn each have one pair of
@@ -173,37 +185,70 @@ def draw_amplifier(drawing, x, y, mirror=False):
         d.wire("met1", tail.strip_x[k], TAIL_Y + 0.5, tail.strip_x[k], LOW_RAIL, STRIP)
 
     # input pair, common centroid: A B | B A as two mirrored islands in one row, so dp and dn
-    # each drain two outer strips of the same shape; dummy poly at both ends and in the middle
+    # each drain two outer strips of the same shape; dummy poly at both ends and in the middle.
+    # The left finger of each island leaves at the top, so each input has one gate bar at the
+    # top, beside the drains, and one at the bottom, beside the tail.
     half = [Row(d, "n", -PAIR_INNER - PAIR_HALF, INPUT_Y, INPUT_W, INPUT_L, ["dp", "tail", "dn"],
                 ["in_a", "in_b"], sides=["top", "bottom"]),
             Row(d, "n", PAIR_INNER, INPUT_Y, INPUT_W, INPUT_L, ["dn", "tail", "dp"],
-                ["in_b", "in_a"], sides=["bottom", "top"])]
+                ["in_b", "in_a"], sides=["top", "bottom"])]
     pair_top = INPUT_Y + INPUT_W
     dp_x, tail_x, dn_x = half[1].strip_x[2], half[1].strip_x[1], half[1].strip_x[0]
     outer = PAIR_INNER + PAIR_HALF + 0.075 + INPUT_L / 2
     for dummy in (-outer, 0.0, outer):
         d.box("poly", dummy - INPUT_L / 2, INPUT_Y - 0.13, dummy + INPUT_L / 2, pair_top + 0.13)
-    in_a_x, in_a_y = half[1].gate_contact["top"]
-    in_b_x, in_b_y = half[1].gate_contact["bottom"]
-    d.box("poly", -in_a_x, in_a_y - 0.25, in_a_x, in_a_y + 0.25)
-    d.box("poly", -in_b_x, in_b_y - 0.25, in_b_x, in_b_y + 0.25)
+
+    # gate bars: all four the same shape, with contacts over both fingers and a stack to met3
+    # over the island's tail strip, so each bar has a mirror twin on the other input
+    fingers = half[1].finger_x
+    for row, sign in ((half[0], -1), (half[1], 1)):
+        for side in ("top", "bottom"):
+            bar = row.bar_y[side]
+            inner, outer_end = sign * (fingers[0] - INPUT_L / 2), sign * (fingers[1] + INPUT_L / 2)
+            d.box("poly", inner, bar - 0.25, outer_end, bar + 0.25)
+            for finger in fingers:
+                if abs(sign * finger - row.gate_contact[side][0]) > 1e-6:
+                    d.poly_contact(sign * finger, bar)
+            d.wire("li", sign * fingers[0], bar, sign * fingers[1], bar)
+            d.via(sign * tail_x, bar, "li", "met3")
+    top, bottom = half[1].bar_y["top"], half[1].bar_y["bottom"]
+
+    # inputs: each joins its top bar on one island to its bottom bar on the other over the gap
+    # between the islands, in_a on met3 throughout and in_b hopping over it on met4
     for sign in (-1, 1):
-        _path(d, "met1", [(sign * tail.strip_x[3], TAIL_Y + 0.5), (sign * tail.strip_x[3], in_b_y),
-                        (sign * tail_x, in_b_y), (sign * tail_x, INPUT_Y + 0.5)], STRIP)
+        d.wire("met3", sign * tail_x, top, sign * LEG_X, top)
+        d.wire("met3", sign * tail_x, bottom, sign * LEG_X, bottom)
+    _path(d, "met3", [(-LEG_X, top), (-LEG_X, CROSS_Y), (LEG_X, CROSS_Y), (LEG_X, bottom)])
+    d.wire("met3", LEG_X, top, LEG_X, CROSS_Y + HOP)
+    d.wire("met3", -LEG_X, CROSS_Y - HOP, -LEG_X, bottom)
+    for sign in (-1, 1):
+        _hop(d, sign * LEG_X, CROSS_Y + sign * HOP)
+    _path(d, "met4", [(LEG_X, CROSS_Y + HOP), (LEG_X, CROSS_Y), (-LEG_X, CROSS_Y), (-LEG_X, CROSS_Y - HOP)])
 
-    # inputs: in_b from the bottom bar on met2, in_a from the top bar on li under dp
-    d.wire("li", -in_b_x, in_b_y, in_b_x, in_b_y)
-    d.via(0, in_b_y, "li", "met2", horizontal=False)
-    d.wire("met2", 0, in_b_y, -PORT_X, in_b_y)
-    spots["in_b"] = _pad(d, -PORT_X, in_b_y, "met2")
-    d.wire("li", in_a_x, in_a_y, IN_A_VIA_X, in_a_y)
-    d.via(IN_A_VIA_X, in_a_y, "li", "met2")
-    d.wire("met2", IN_A_VIA_X, in_a_y, PORT_X, in_a_y)
-    spots["in_a"] = _pad(d, PORT_X, in_a_y, "met2")
+    # dp feet: the outer dp strips reach in under the bottom bars on met1. Above the pair the
+    # dn jog and risers pass closer to the inputs than dp does, and the feet make up the
+    # difference, so each input couples alike to its own drain (dp for a, dn for b).
+    for sign in (-1, 1):
+        _path(d, "met1", [(sign * dp_x, INPUT_Y + 0.2), (sign * dp_x, bottom), (sign * FOOT_X, bottom)], STRIP)
 
-    # clock: tail gate, reset gates and the met2 line between them
-    d.wire("li", 0, clock_low, CLOCK_X, clock_low)
-    d.via(CLOCK_X, clock_low, "li", "met2")
+    # ports: both leave the bottom bars on met2, mirror images of each other
+    d.wire("met2", -tail_x, bottom, -PORT_X, bottom)
+    spots["in_b"] = _pad(d, -PORT_X, bottom, "met2")
+    d.wire("met2", tail_x, bottom, PORT_X, bottom)
+    spots["in_a"] = _pad(d, PORT_X, bottom, "met2")
+
+    # tail device up to the pair's tail join on met2, through the gap between the bottom bars
+    _path(d, "met1", [(-tail.strip_x[3], TAIL_Y + 0.5), (-tail.strip_x[3], TAIL_RISE_Y),
+                      (tail.strip_x[3], TAIL_RISE_Y), (tail.strip_x[3], TAIL_Y + 0.5)], STRIP)
+    d.via(0, TAIL_RISE_Y, "met1", "met2", horizontal=False)
+    d.wire("met2", 0, TAIL_RISE_Y, 0, TAIL_JOIN_Y)
+
+    # clock: tail gate, reset gates and the met2 line between them. A stub mirrors the line's
+    # lower end on the left, so in_b's port sees the clock as in_a's does.
+    d.wire("li", -CLOCK_X, clock_low, CLOCK_X, clock_low)
+    for sign in (-1, 1):
+        d.via(sign * CLOCK_X, clock_low, "li", "met2")
+    d.wire("met2", -CLOCK_X, clock_low, -CLOCK_X, CLOCK_STUB_Y)
 
     # cross-coupled pairs
     nmos = []

@@ -13,7 +13,7 @@ from layout.precharge import draw_precharge  # noqa: E402
 from layout.replica import draw_replicas  # noqa: E402
 
 AXIS = 22.3
-AMP_Y = 31.0
+AMP_Y = 31.5
 AMP_WIDTH = 13.0
 AMP_HEIGHT = 18.0
 AXIS_GAP = 2.0
@@ -144,7 +144,9 @@ def draw(drawing):
         d.wire("met3", ox, track, lx, track)
 
     # decisions and pre down to the self-setting gate, one channel each above the gates
-    channels = {"up_p": 26.7, "up_n": 27.4, "dn_p": 28.1, "dn_n": 28.8, "pre": 29.5}
+    # pre takes the lowest channel, far from the replica routes above the others, because it
+    # falls while pad and replicas float and would kick the replicas more per farad than the pad
+    channels = {"pre": 26.7, "up_p": 27.4, "up_n": 28.1, "dn_p": 28.8, "dn_n": 29.5}
     sources = {"up_p": amp_up["out_a"], "up_n": amp_up["out_b"], "dn_p": amp_dn["out_b"],
                "dn_n": amp_dn["out_a"], "pre": gates["pre"]}
     for net, channel in channels.items():
