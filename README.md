@@ -75,16 +75,16 @@ The receiver is rx_macro, the transistor-level part, with rx_ctrl beside it.
 
 ## Getting started
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3 with the packages in `requirements.txt` (installed by `make`), and `signoff`, the sign-off tool that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3 with the packages in `requirements.txt` (installed by `make`, KLayout's Python module among them), and `signoff`, the sign-off tool that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make link` | builds the controller for d_cosim and runs the main job: the whole macro with rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
-| `make test` | installs the Python packages and runs the tests that CI runs (`pytest`) |
+| `make link` | draws the slice core, builds the controller for d_cosim and runs the main job: the whole macro, with its slices extracted from the layout, and rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
+| `make test` | installs the Python packages, draws the slice core and runs the tests that CI runs (`pytest`) |
 
-`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make signoff` both sign-off runs. `.ci/run` runs the tests, builds the controller, runs `signoff run` whole on each configuration in `signoff/` and prints the pending list.
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, and `make signoff` both sign-off runs. `make layout` writes the core's GDS to `build/layout/`, and `make layout-plot` redraws `doc/slice_core.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted core, because the core's schematic holds no replica or wire capacitance. `.ci/run` draws the core, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/` and prints the pending list.
 
 ## Sensing window and crossings
 
@@ -130,11 +130,12 @@ Run A of `signoff run signoff/mikpad_rx.toml` took 25.6 min wall and 164 CPU-min
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: ladder, precharge, strongarm, sr_latch, rx_slice, and_tree, rx_macro |
+| `circuits/` | one SPICE subcircuit a block: ladder, precharge, strongarm, sr_latch, slice_core, rx_slice, and_tree, rx_macro |
+| `layout/` | the klayout.db script that draws slice_core, with its sub-cells and drawing helpers |
 | `rtl/` | rx_ctrl.sv, the receive controller |
-| `benches/` | specification benches, block testbenches, the generated stimulus and coupling files |
+| `benches/` | specification benches, block testbenches, the generated stimulus and coupling files, and the configurations of the sizing, crossings and variants runs |
 | `mikpad/` | Python measurements (LFSR, bit and wake figures, waveform reader) and the stimulus generator |
-| `scripts/` | command-line entries for the stimulus, the coupling sizing and block corners |
+| `scripts/` | command-line entries for the stimulus, the coupling sizing, block corners, the window, the crossings and the extraction variants |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout plot |
