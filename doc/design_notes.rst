@@ -48,7 +48,7 @@ Trip judged within 8 ns
    The trip bench judged each decision within 8 ns of its clock edge. On the extracted core the DN amplifier at ss_cold decides more slowly than that near its trip point, so the search left its window at 80 mV. A decision made anywhere in the high phase reaches the tree latch and the controller, so decisions are now judged up to 10 ns before the falling edge, and the trip points at ss_cold and 1.62 V are 44.5 and 43.5 mV (schematic 45.9 and 44.9 mV). Speed is the delay row's concern.
 
 Slow DN decision at ss_cold
-   On the extracted core the DN decision of a 100 mV step at ss_cold takes 9.3 ns (``slice_step``, schematic 5.7 ns) and the macro's delay is 10.36 ns against 8 ns (``step``). The kick leaves the DN pair near its threshold, so every femtofarad on its inputs and inner nodes counts. Dropping the input-to-tail couplings from the extracted netlist gives 8.0 ns, dropping all amplifier-to-input couplings 7.3 ns, and dropping every parasitic but the inputs' also 7.3 ns. The first attempt, the balanced input bars, left the slice at 11.8 ns. The second, moving ``pre`` off the replicas, brought it to 9.3 ns. The row stays open.
+   On the extracted core the DN decision of a 100 mV step at ss_cold takes 9.3 ns (``slice_step``, schematic 5.7 ns) and the macro's delay is 10.36 ns against 8 ns (``step``). The kick leaves the DN pair near its threshold, so every femtofarad on its inputs and inner nodes counts. Dropping the input-to-tail couplings from the extracted netlist gives 8.0 ns, dropping all amplifier-to-input couplings 7.3 ns, and dropping every parasitic but the inputs' also 7.3 ns. The first attempt, the balanced input bars, left the slice at 11.8 ns. The second, moving ``pre`` off the replicas, brought it to 9.3 ns. The third cut the amplifier's wiring: the input islands 0.68 um further apart, the tail device split under each island's tail strip, the gate stacks at the input legs and the latch columns spread. Input-to-tail coupling fell from 0.68 to 0.57 fF and lp-ln from 2.05 to 1.57 fF, and the slice decides in 8.95 ns. About half of each input's coupling to its tail and drain is the gate finger beside its contact strip, and all lp and ln wiring is worth about 1 ns, so wiring alone cannot bring the slice near the schematic's 5.7 ns. The row stays open. A faster DN decision needs a change to the circuit, for example a higher common mode at evaluation.
 
 Ladder and precharge
 --------------------

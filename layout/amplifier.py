@@ -79,12 +79,11 @@ LOW_RAIL = 0.4
 TAIL_Y = 1.6
 INPUT_Y = 3.9
 INPUT_W, INPUT_L = 4.0, 0.5
-TAIL_JOIN_Y = 4.4
-TAIL_RISE_Y = 2.85
+TAIL_RISE_Y = 2.2
 CROSS_Y = INPUT_Y + INPUT_W / 2
 HOP = 1.0
 PAIR_VIA_Y = 7.6
-SOURCE_JOG_Y = 9.0
+DN_JOG_Y = 9.5
 SOURCE_VIA_Y = 9.9
 RISER_VIA_Y = 10.8
 CROSS_N_TOP = 11.3
@@ -100,24 +99,34 @@ TAIL_VIA_Y = 16.05
 HIGH_RAIL = 17.505
 
 # amplifier: columns
-PAIR_INNER = 0.325
+PAIR_INNER = 1.0
 PAIR_HALF = 0.29 + 2 * (INPUT_L + 0.28)
-LEG_X = 0.32
-FOOT_X = 1.69
+LEG_X = 0.35
 OUTER_VSW_X = 2.3
-TAIL_UP_X = 2.5
+TAIL_OUT_X = 3.6
+TAIL_IN_X = 3.25
+TAIL_IN_Y = 12.8
+DP_RISE_X = 2.1
+DP_JOG_Y = 9.0
+DN_TRIM_X = 2.905
+DN_TRIM_TOP = 11.2
+PLATE_Y = 8.85
+PLATE_TOP = 9.29
+PLATE_X = 0.395
+PLATE_WIDE = 1.6
 PORT_X = 5.6
 CLOCK_X = 6.2
 CLOCK_STUB_Y = 5.7
 
 # cross-coupled pairs, B A A B: (left edge, nMOS strips, pMOS strips, gate). The b devices sit
 # outside here and the a devices outside in the input pair, so dp and dn each have one pair of
-# exposed outer strips.
+# exposed outer strips. The outer columns stand well off the inner ones to keep the facing ln
+# and lp strips apart.
 CROSS = [
-    (-2.045, ["dn", "ln"], ["vsw", "ln"], "lp"),
+    (-2.5, ["dn", "ln"], ["vsw", "ln"], "lp"),
     (-0.955, ["lp", "dp"], ["lp", "vsw"], "ln"),
     (0.135, ["dp", "lp"], ["vsw", "lp"], "ln"),
-    (1.225, ["ln", "dn"], ["ln", "vsw"], "lp"),
+    (1.68, ["ln", "dn"], ["ln", "vsw"], "lp"),
 ]
 
 # buffer chain of the a side: (left edge, nMOS width, pMOS width, gate, drain, source outside)
@@ -177,13 +186,6 @@ def draw_amplifier(drawing, x, y, mirror=False):
     spots["vssa"] = _pad(d, 0, LOW_RAIL, horizontal=True)
     spots["vsw"] = _pad(d, 0, HIGH_RAIL, horizontal=True)
 
-    # tail
-    tail = Row(d, "n", -1.005, TAIL_Y, 1.0, 0.15, ["vssa", "tail", "vssa", "tail", "vssa"], ["clk"] * 4,
-               sides=["bottom"] * 4)
-    clock_low = tail.gate_contact["bottom"][1]
-    for k in (0, 2, 4):
-        d.wire("met1", tail.strip_x[k], TAIL_Y + 0.5, tail.strip_x[k], LOW_RAIL, STRIP)
-
     # input pair, common centroid: A B | B A as two mirrored islands in one row, so dp and dn
     # each drain two outer strips of the same shape; dummy poly at both ends and in the middle.
     # The left finger of each island leaves at the top, so each input has one gate bar at the
@@ -198,8 +200,8 @@ def draw_amplifier(drawing, x, y, mirror=False):
     for dummy in (-outer, 0.0, outer):
         d.box("poly", dummy - INPUT_L / 2, INPUT_Y - 0.13, dummy + INPUT_L / 2, pair_top + 0.13)
 
-    # gate bars: all four the same shape, with contacts over both fingers and a stack to met3
-    # over the island's tail strip, so each bar has a mirror twin on the other input
+    # gate bars: all four the same shape, with contacts over both fingers and li out to a stack
+    # to met3 at the gap between the islands, so each bar has a mirror twin on the other input
     fingers = half[1].finger_x
     for row, sign in ((half[0], -1), (half[1], 1)):
         for side in ("top", "bottom"):
@@ -209,15 +211,12 @@ def draw_amplifier(drawing, x, y, mirror=False):
             for finger in fingers:
                 if abs(sign * finger - row.gate_contact[side][0]) > 1e-6:
                     d.poly_contact(sign * finger, bar)
-            d.wire("li", sign * fingers[0], bar, sign * fingers[1], bar)
-            d.via(sign * tail_x, bar, "li", "met3")
+            d.wire("li", sign * LEG_X, bar, sign * fingers[1], bar)
+            d.via(sign * LEG_X, bar, "li", "met3", horizontal=False)
     top, bottom = half[1].bar_y["top"], half[1].bar_y["bottom"]
 
     # inputs: each joins its top bar on one island to its bottom bar on the other over the gap
     # between the islands, in_a on met3 throughout and in_b hopping over it on met4
-    for sign in (-1, 1):
-        d.wire("met3", sign * tail_x, top, sign * LEG_X, top)
-        d.wire("met3", sign * tail_x, bottom, sign * LEG_X, bottom)
     _path(d, "met3", [(-LEG_X, top), (-LEG_X, CROSS_Y), (LEG_X, CROSS_Y), (LEG_X, bottom)])
     d.wire("met3", LEG_X, top, LEG_X, CROSS_Y + HOP)
     d.wire("met3", -LEG_X, CROSS_Y - HOP, -LEG_X, bottom)
@@ -225,23 +224,26 @@ def draw_amplifier(drawing, x, y, mirror=False):
         _hop(d, sign * LEG_X, CROSS_Y + sign * HOP)
     _path(d, "met4", [(LEG_X, CROSS_Y + HOP), (LEG_X, CROSS_Y), (-LEG_X, CROSS_Y), (-LEG_X, CROSS_Y - HOP)])
 
-    # dp feet: the outer dp strips reach in under the bottom bars on met1. Above the pair the
-    # dn jog and risers pass closer to the inputs than dp does, and the feet make up the
-    # difference, so each input couples alike to its own drain (dp for a, dn for b).
+    # ports: both leave the bottom bars on met3, well above the tail wiring
+    for sign, name in ((-1, "in_b"), (1, "in_a")):
+        d.wire("met3", sign * LEG_X, bottom, sign * PORT_X, bottom)
+        d.via(sign * PORT_X, bottom, "met2", "met3", horizontal=False)
+        spots[name] = _pad(d, sign * PORT_X, bottom, "met2")
+
+    # tail device in two halves, each under its island's tail strip, so no tail wire runs
+    # along the bottom bars. The halves meet only at the reset, up both edges of the core and
+    # out past the dp strips.
     for sign in (-1, 1):
-        _path(d, "met1", [(sign * dp_x, INPUT_Y + 0.2), (sign * dp_x, bottom), (sign * FOOT_X, bottom)], STRIP)
-
-    # ports: both leave the bottom bars on met2, mirror images of each other
-    d.wire("met2", -tail_x, bottom, -PORT_X, bottom)
-    spots["in_b"] = _pad(d, -PORT_X, bottom, "met2")
-    d.wire("met2", tail_x, bottom, PORT_X, bottom)
-    spots["in_a"] = _pad(d, PORT_X, bottom, "met2")
-
-    # tail device up to the pair's tail join on met2, through the gap between the bottom bars
-    _path(d, "met1", [(-tail.strip_x[3], TAIL_Y + 0.5), (-tail.strip_x[3], TAIL_RISE_Y),
-                      (tail.strip_x[3], TAIL_RISE_Y), (tail.strip_x[3], TAIL_Y + 0.5)], STRIP)
-    d.via(0, TAIL_RISE_Y, "met1", "met2", horizontal=False)
-    d.wire("met2", 0, TAIL_RISE_Y, 0, TAIL_JOIN_Y)
+        tail = Row(d, "n", sign * tail_x - 0.575, TAIL_Y, 1.0, 0.15, ["vssa", "tail", "vssa"], ["clk"] * 2,
+                   sides=["bottom"] * 2)
+        for k in (0, 2):
+            d.wire("met1", tail.strip_x[k], TAIL_Y + 0.5, tail.strip_x[k], LOW_RAIL, STRIP)
+        d.wire("met1", sign * tail_x, TAIL_Y + 0.5, sign * tail_x, INPUT_Y + 0.2, STRIP)
+        d.via(sign * tail_x, TAIL_RISE_Y, "met1", "met2", horizontal=False)
+        _path(d, "met2", [(sign * tail_x, TAIL_RISE_Y), (sign * TAIL_OUT_X, TAIL_RISE_Y),
+                          (sign * TAIL_OUT_X, TAIL_IN_Y), (sign * TAIL_IN_X, TAIL_IN_Y),
+                          (sign * TAIL_IN_X, TAIL_VIA_Y), (0, TAIL_VIA_Y)])
+    clock_low = tail.gate_contact["bottom"][1]
 
     # clock: tail gate, reset gates and the met2 line between them. A stub mirrors the line's
     # lower end on the left, so in_b's port sees the clock as in_a's does.
@@ -273,20 +275,37 @@ def draw_amplifier(drawing, x, y, mirror=False):
         d.square("mcon", x_ln, high, 0.17)
         d.wire("li", finger[k], MIDDLE, finger[k], low)
 
-    # dp: outer strips of the pair over to the inner nMOS on met2, which a met1 bridge joins
-    n_bottom = CROSS_N_TOP - CROSS_W
+    # dp and dn leave the pair on met2 across the top bars, dp with a jog in over the bars'
+    # outer ends
     for sign in (-1, 1):
-        d.via(sign * dp_x, PAIR_VIA_Y, "met1", "met2", horizontal=False)
-        _path(d, "met2", [(sign * dp_x, PAIR_VIA_Y), (sign * dp_x, SOURCE_VIA_Y),
-                        (sign * strip[(2, "dp")], SOURCE_VIA_Y)])
+        for x_strip in (dp_x, dn_x):
+            d.via(sign * x_strip, PAIR_VIA_Y, "met1", "met2", horizontal=False)
+        d.wire("met2", sign * dp_x, PAIR_VIA_Y, sign * DP_RISE_X, PAIR_VIA_Y, 0.32)
+
+    # dp plate between the top stacks and the dn jog. The dn jog and the inner dn strips lie
+    # nearer the input legs than anything of dp does, and the plate makes up the difference, so
+    # each input couples alike to its own drain (dp for a, dn for b) and to the other.
+    d.box("met1", -PLATE_X, PLATE_Y, PLATE_X, SOURCE_VIA_Y)
+    d.box("met1", -PLATE_WIDE, PLATE_Y, PLATE_WIDE, PLATE_TOP)
+
+    # dp: over to the inner nMOS, which a met1 bridge joins
+    for sign in (-1, 1):
+        _path(d, "met2", [(sign * DP_RISE_X, PAIR_VIA_Y), (sign * DP_RISE_X, DP_JOG_Y), (sign * dp_x, DP_JOG_Y),
+                        (sign * dp_x, SOURCE_VIA_Y), (sign * strip[(2, "dp")], SOURCE_VIA_Y)])
         d.via(sign * strip[(2, "dp")], SOURCE_VIA_Y, "met1", "met2", horizontal=False)
     d.wire("met1", -strip[(2, "dp")], SOURCE_VIA_Y, strip[(2, "dp")], SOURCE_VIA_Y, 0.32)
 
-    # dn: inner strips of the pair out to the outer nMOS on met1, joined on the way
-    d.wire("met1", -strip[(3, "dn")], SOURCE_JOG_Y, strip[(3, "dn")], SOURCE_JOG_Y, STRIP)
+    # dn: joined below the cross-coupled pairs and down onto the outer nMOS
+    d.wire("met2", -strip[(3, "dn")], DN_JOG_Y, strip[(3, "dn")], DN_JOG_Y)
     for sign in (-1, 1):
-        d.wire("met1", sign * dn_x, pair_top - 0.2, sign * dn_x, SOURCE_JOG_Y, STRIP)
-        d.wire("met1", sign * strip[(3, "dn")], SOURCE_JOG_Y, sign * strip[(3, "dn")], n_bottom + 0.4, STRIP)
+        d.wire("met2", sign * dn_x, PAIR_VIA_Y, sign * dn_x, DN_JOG_Y)
+        d.via(sign * strip[(3, "dn")], DN_JOG_Y, "met1", "met2", horizontal=False)
+
+    # dn trim: a met1 line beside each first buffer stage's source line. It sets the pad side's
+    # drain about 0.9 fF above the reference side's, which puts the trip points at the
+    # schematic's.
+    for k, sign in ((0, -1), (3, 1)):
+        _path(d, "met1", [(strip[(k, "dn")], DN_JOG_Y), (sign * DN_TRIM_X, DN_JOG_Y), (sign * DN_TRIM_X, DN_TRIM_TOP)], 0.17)
 
     # reset devices
     reset_left = Row(d, "p", -1.995, RESET_Y, 1.0, RESET_L, ["ln", "vsw", "dp"], ["clk", "clk"],
@@ -324,11 +343,7 @@ def draw_amplifier(drawing, x, y, mirror=False):
         _path(d, "met2", [(strip[(k, net)], start), (strip[(k, net)], RESET_VIA_Y), (target, RESET_VIA_Y)])
         d.via(target, RESET_VIA_Y, "met1", "met2", horizontal=False)
 
-    # tail: both halves joined inside the pair, then up the left edge of the core to its reset
-    for sign in (-1, 1):
-        d.via(sign * tail_x, TAIL_JOIN_Y, "met1", "met2", horizontal=False)
-    d.wire("met2", -TAIL_UP_X, TAIL_JOIN_Y, TAIL_UP_X, TAIL_JOIN_Y, 0.32)
-    _path(d, "met2", [(-TAIL_UP_X, TAIL_JOIN_Y), (-TAIL_UP_X, TAIL_VIA_Y), (0, TAIL_VIA_Y)])
+    # tail reset
     d.via(0, TAIL_VIA_Y, "met1", "met2", horizontal=False)
 
     # buffer chains
