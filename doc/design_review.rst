@@ -80,13 +80,13 @@ The plan was read before design work by reviewers who had no part in it, and aga
    * - R14
      - A replica plate on met5 beside the pad faces the sensor and steps with the data edge.
      - high
-     - The replicas lie under the pad's grounded met4 shield.
-     - the drawn slice, not drawn yet (pending)
+     - The replicas lie where no sensor electrode reaches them: first planned under the pad's met4 shield, then (R25) as met4 plates under their own grounded met5 lid.
+     - the drawn core, whose replica plates are met4 under a met5 lid tied to vssa, read from ``layout/replica.py``
    * - R15
      - A replica sized without the coupling capacitor is 5% small, which costs about 5 mV of margin, and no CI corner shows how a met3 replica tracks the met5 plate.
      - medium
      - Each replica is sized from a measurement of the built slice with the 100 mV bench's coupling capacitor on the pad, and a make target outside CI extracts the slice in Magic's low and high variants.
-     - ``rx_slice_cap`` block testbench; the extraction variants once the slice is drawn (pending)
+     - ``make replica`` (``benches/sizing/rx_slice_cap.sp`` through ``signoff sim``) and ``make extract-variants``
    * - R16
      - A wake with the line high reports ``valid`` bits of 0 until the line falls and rises again.
      - medium

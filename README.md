@@ -86,6 +86,20 @@ On a fresh machine these two commands do all the set-up:
 
 `make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, and `make signoff` both sign-off runs. `make layout` writes the core's GDS to `build/layout/`, and `make layout-plot` redraws `doc/slice_core.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted core, because the core's schematic holds no replica or wire capacitance. `.ci/run` draws the core, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/` and prints the pending list.
 
+## Layout
+
+`slice_core`, the fast part of one slice, is drawn by `layout/slice_core.py` with klayout.db from the kit's layers: four precharge gates, both StrongARMs with their buffer chains and SR latches, the self-setting gate, the header with its decap, and the two replica plates. It is 64 by 102 um (6,537 um2), and every port is labelled on metal in the top cell. `rx_slice` is wiring only: the ladder, which stays a schematic block with its MIM decoupling, the core and a 5 fF estimate of the pad's route. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches. `make layout-plot` draws `doc/slice_core.png`.
+
+| Part | How it is drawn |
+|---|---|
+| input pairs | ABBA as two mirrored islands with dummy poly at both ends and between them; each input leaves one island at the top and the other at the bottom, so both inputs couple alike to tail and drains |
+| cross-coupled pairs | four single-finger islands in B A A B order |
+| UP and DN amplifiers | mirror images about the pad's axis; the pad rises on the axis to both a inputs, each replica drops from its plate to its b input |
+| precharge nMOS | isolated p-wells in one deep n-well tied to vdda, one p-well for each of vhi, vmid and vlo; each pMOS in an n-well tied to its tap |
+| replicas | met4 plates over clear field under a met5 lid tied to vssa, so they share the pad plate's dielectric and no sensor electrode reaches them |
+
+The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. `make replica` on commit ce47795 (extracted, tt) gives a pad node of 229.65 fF and replica nodes of 114.81 and 114.97 fF, ratios of 0.9999 and 1.0012. Magic DRC, the kit's KLayout DRC, netgen LVS (108 devices, 13 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
+
 ## Sensing window and crossings
 
 A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-22 used the schematic of slice_core without mismatch (144 runs, 28 CPU-min).
@@ -98,17 +112,17 @@ A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds 
 
 An edge is therefore seen from 8, 11 and 6 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. At ff_hot an edge 1 ns ahead of the clock is missed.
 
-`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`. The run of 2026-12-22 used the schematic of slice_core (25 runs, 10.4 CPU-min) and wrote `build/crossings/crossings.csv`.
+`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`. The run of 2026-12-22 on commit f91dba8 simulated the extracted core (25 runs, 16.5 CPU-min) and wrote `build/crossings/crossings.csv`.
 
 | Block (testbench) | ss hot | ff cold | ff 1.62 V hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
 | ladder (`ladder_tb`) | 3 failures | 2 failures | 2 failures | 2 failures | 3 failures |
 | strongarm (`strongarm_tb`) | pass | pass | pass | pass | pass |
 | and_tree (`and_tree_tb`) | pass | pass | pass | pass | pass |
-| slice (`slice_step`) | 0 errors | 0 errors | 0 errors | 0 errors | 0 errors |
-| macro (`step`), delay | 0 errors, 3.26 ns | 0 errors, 1.09 ns | 0 errors, 2.03 ns | 0 errors, 6.29 ns | 0 errors, 1.18 ns |
+| slice (`slice_step`), extracted | 0 errors | 0 errors | 0 errors | 0 errors | 0 errors |
+| macro (`step`), extracted, delay | 0 errors, 4.04 ns | 0 errors, 1.33 ns | 0 errors, 2.45 ns | 0 errors, 9.56 ns | 0 errors, 1.32 ns |
 
-The ladder misses its two open budgets at every crossing: the vmid residual is 4.5 to 5.4 mV against 2 mV, and the taps are 10.7 to 30.9 mV from final 150 ns after the release against 1 mV. At ss hot and at ff with high passives the taps are also 1.83 and 1.85 mV from final 100 ns after the release. Both budgets stay on the pending list with these figures.
+The ladder misses its two open budgets at every crossing: the vmid residual is 4.5 to 5.4 mV against 2 mV, and the taps are 10.7 to 30.9 mV from final 150 ns after the release against 1 mV. At ss hot and at ff with high passives the taps are also 1.83 and 1.85 mV from final 100 ns after the release. Both budgets stay on the pending list with these figures. The macro's delay of 9.56 ns at ss with low passives misses 8 ns for the same reason as at ss_cold, and stands under the pending `delay` row. An earlier run on the schematic gave the same passes with macro delays of 1.09 to 6.29 ns.
 
 ## Benches and CPU time
 
