@@ -100,6 +100,19 @@ On a fresh machine these two commands do all the set-up:
 
 The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. `make replica` on commit ce47795 (extracted, tt) gives a pad node of 229.65 fF and replica nodes of 114.81 and 114.97 fF, ratios of 0.9999 and 1.0012. Magic DRC, the kit's KLayout DRC, netgen LVS (108 devices, 13 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
 
+The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the core in Magic's `ngspice(hrhc)` and `ngspice(lrlc)` styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-22 on commit ce47795 (extracted, 12 runs, 4 CPU-min) gave:
+
+| Extraction | Supply | Replica ratio, hi and lo | trip_up | trip_dn |
+|---|---|---|---|---|
+| typical | 1.62 V | 1.000, 1.001 | 47.1 mV | 44.4 mV |
+| typical | 1.98 V | 1.000, 1.001 | 60.6 mV | 55.2 mV |
+| high | 1.62 V | 0.991, 0.990 | 47.1 mV | 44.7 mV |
+| high | 1.98 V | 0.991, 0.991 | 59.7 mV | 54.9 mV |
+| low | 1.62 V | 0.986, 0.988 | 45.7 mV | 45.6 mV |
+| low | 1.98 V | 0.987, 0.988 | 59.5 mV | 57.2 mV |
+
+Every trip point stays within 25 to 75 mV, and the variants move them by at most 2 mV. The ratio falls a little in both variants because part of the pad node (the coupling capacitor and the gates) does not move with the tables.
+
 ## Sensing window and crossings
 
 A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-22 used the schematic of slice_core without mismatch (144 runs, 28 CPU-min).
