@@ -48,7 +48,7 @@ Trip judged within 8 ns
    The trip bench judged each decision within 8 ns of its clock edge. On the extracted core the DN amplifier at ss_cold decides more slowly than that near its trip point, so the search left its window at 80 mV. A decision made anywhere in the high phase reaches the tree latch and the controller, so decisions are now judged up to 10 ns before the falling edge, and the trip points at ss_cold and 1.62 V are 44.5 and 43.5 mV (schematic 45.9 and 44.9 mV). Speed is the delay row's concern.
 
 Slow DN decision at ss_cold
-   On the extracted core the DN decision of a 100 mV step at ss_cold takes 9.3 ns (``slice_step``, schematic 5.7 ns) and the macro's delay is 10.36 ns against 8 ns (``step``). The kick leaves the DN pair near its threshold, so every femtofarad on its inputs and inner nodes counts. Dropping the input-to-tail couplings from the extracted netlist gives 8.0 ns, dropping all amplifier-to-input couplings 7.3 ns, and dropping every parasitic but the inputs' also 7.3 ns. The first attempt, the balanced input bars, left the slice at 11.8 ns. The second, moving ``pre`` off the replicas, brought it to 9.3 ns. The third cut the amplifier's wiring: the input islands 0.68 um further apart, the tail device split under each island's tail strip, the gate stacks at the input legs and the latch columns spread. Input-to-tail coupling fell from 0.68 to 0.57 fF and lp-ln from 2.05 to 1.57 fF, and the slice decides in 8.95 ns. About half of each input's coupling to its tail and drain is the gate finger beside its contact strip, and all lp and ln wiring is worth about 1 ns, so wiring alone cannot bring the slice near the schematic's 5.7 ns. The row stays open. A faster DN decision needs a change to the circuit, for example a higher common mode at evaluation.
+   On the extracted core the DN decision of a 100 mV step at ss_cold takes 9.3 ns (``slice_step``, schematic 5.7 ns) and the macro's delay is 10.36 ns against 8 ns (``step``). The kick leaves the DN pair near its threshold, so every femtofarad on its inputs and inner nodes counts. Dropping the input-to-tail couplings from the extracted netlist gives 8.0 ns, dropping all amplifier-to-input couplings 7.3 ns, and dropping every parasitic but the inputs' also 7.3 ns. The first attempt, the balanced input bars, left the slice at 11.8 ns. The second, moving ``pre`` off the replicas, brought it to 9.3 ns. The third cut the amplifier's wiring: the input islands 0.68 um further apart, the tail device split under each island's tail strip, the gate stacks at the input legs and the latch columns spread. Input-to-tail coupling fell from 0.68 to 0.57 fF and lp-ln from 2.05 to 1.57 fF, and the slice decides in 8.95 ns and the macro in 9.99 ns (``.ci/run`` on commit ce47795). About half of each input's coupling to its tail and drain is the gate finger beside its contact strip, and all lp and ln wiring is worth about 1 ns, so wiring alone cannot bring the slice near the schematic's 5.7 ns. The row stays open. A faster DN decision needs a change to the circuit, for example a higher common mode at evaluation.
 
 Ladder and precharge
 --------------------
@@ -103,6 +103,9 @@ Testbenches
 
 ngspice control language
    ``>`` and ``<`` in a ``let`` are output and input redirections, so comparisons are written ``gt`` and ``lt``. A vector made by ``let`` after a ``tran`` belongs to that run's plot and is gone after the next ``tran``, so results that outlive a run are made before the first one. A measure preset to -1 misread a settled voltage of -0.1 uV as missing, so presets are -999.
+
+CI time with the extracted core
+   With the trip search halved (12.8 s instead of 27 s for one run at ss_cold on the schematic) the first CI with the extracted core still took 274 CPU-min against a budget of 200 (``.ci/run`` on commit ce47795). The extracted core carries about 450 coupling capacitors a slice, and the macro runs took about twice as long as on the schematic. This stays open.
 
 Power-down current with the controls out of place
    The ``sleep`` deck checked that ``pd`` and ``preset`` were high and the clock and ``fast`` low, but only printed the result, so a bench whose controls had not reached power-down would still have reported its supply current as ``idd_pd_na``. The deck now fails the run when a control is out of place.

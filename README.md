@@ -27,29 +27,31 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45 by `signoff`. No block is drawn yet, so no figure is from an extracted layout. Two runs made the table, both on 2026-12-22 with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row: run A is `signoff run signoff/mikpad_rx.toml` on commit c53f055 (25.6 min wall, 164 CPU-min on 8 cores), and run B is `signoff run signoff/rx_slice.toml` on commit 3d0136e.
+Every transistor figure below comes from the whole `.ci/run` on a clean clone of commit ce47795 on 2026-12-22, simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration, which ended SIGNOFF PASS.
 
-| Row | Limit | Worst figure | Where | Run | Status |
+| Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | A, schematic | met |
-| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | A, schematic | met |
-| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | A, schematic | met on the schematic, bound to the extracted slice |
-| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 36.9 to 68.5 mV | 68.5 mV at ff_hot, 1.98 V | A, schematic | met |
-| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 34.1 to 67.7 mV | 67.7 mV at ss_cold, 1.98 V | A, schematic | met |
-| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | A, schematic | met |
-| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 6.57 ns | ss_cold | A, schematic | met on the schematic, bound to the extracted slice |
-| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | A, schematic | met |
-| `pd_current`: analog supply current in power-down | at most 100 nA | 1.23 nA | ff_hot | A, schematic | met |
-| `active_power`: analog active power at 10 MHz | at most 140 uW | 119.5 uW | tt | A, schematic | met |
-| `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | B, schematic | pending, the slice is not drawn yet |
+| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted core | met |
+| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted core | met |
+| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted core | met |
+| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 34.2 to 71.3 mV | 71.3 mV at ff_hot, 1.98 V | extracted core | met |
+| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 33.4 to 66.8 mV | 66.8 mV at ss_cold, 1.98 V | extracted core | met |
+| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted core | met |
+| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 9.99 ns | ss_cold | extracted core | missed, pending after three recorded attempts (6.57 ns on the schematic) |
+| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted core | met |
+| `pd_current`: analog supply current in power-down | at most 100 nA | 1.20 nA | ff_hot | extracted core | met |
+| `active_power`: analog active power at 10 MHz | at most 140 uW | 122.1 uW | tt | extracted core | met |
+| `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted core | met |
 | `ber`: log10 of the bit error rate, model | at most -9 | | | | pending, the model is not built yet |
 | `model_agreement`: 50% detection step, model against transistors | at most 10 mV | | | | pending, the model is not built yet |
 | `ctrl_bench`, `ctrl_reset`: controller bench and reset test | 0 | | | | pending, not built yet |
 | `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | 0 violations, 0 ns | | | | pending, the flow is not built yet |
-| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | A, schematic | met |
-| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | A, schematic | missed |
+| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted core | met |
+| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted core | missed |
 
-The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V, with a mismatch sigma of 2.9 to 3.5 mV in run A. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The other three cases give 253 to 341 ns.
+The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge.
+
+The delay row is missed on the extracted core. At ss_cold the kick at evaluation leaves the DN pair near its threshold, and the drawn amplifier's input and inner-node capacitance slows its decision from 5.7 ns (schematic) to about 9 ns. Three layout attempts and their figures are in the design notes, and the row stays on the pending list.
 
 Rows on the pending list (`signoff/pending`) are not yet met or not yet built, and a release refuses them. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
@@ -115,15 +117,15 @@ Every trip point stays within 25 to 75 mV, and the variants move them by at most
 
 ## Sensing window and crossings
 
-A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-22 used the schematic of slice_core without mismatch (144 runs, 28 CPU-min).
+A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-22 on commit f91dba8 simulated the extracted core without mismatch (144 runs, 35 CPU-min).
 
 | Corner | Leads with every decision right | Worst decision delay in the window |
 |---|---|---|
-| tt | 42 to 1 ns | 1.21 ns |
-| ss_cold | 39 to 1 ns | 5.73 ns |
-| ff_hot | 44 to 2 ns | 0.66 ns |
+| tt | 41 to 1 ns | 1.71 ns |
+| ss_cold | 36 to 1 ns | 9.00 ns |
+| ff_hot | 43 to 2 ns | 0.81 ns |
 
-An edge is therefore seen from 8, 11 and 6 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. At ff_hot an edge 1 ns ahead of the clock is missed.
+An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. At ff_hot an edge 1 ns ahead of the clock is missed. An earlier run on the schematic gave 42 to 1, 39 to 1 and 44 to 2 ns.
 
 `make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`. The run of 2026-12-22 on commit f91dba8 simulated the extracted core (25 runs, 16.5 CPU-min) and wrote `build/crossings/crossings.csv`.
 
@@ -139,11 +141,11 @@ The ladder misses its two open budgets at every crossing: the vmid residual is 4
 
 ## Benches and CPU time
 
-Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time is for one run at ss_cold (1.62 V, -40 C) without mismatch, from `/usr/bin/time` around `signoff sim`, on this machine's 8 cores sharing other runs.
+Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. The extracted core slows every slice and macro run, about twofold for the macro (the link at tt took 13.7 min wall on a loaded machine).
 
-| Bench | Circuit | Runs in CI | CPU time of one run at ss_cold |
+| Bench | Circuit | Runs in CI | CPU time of one run at ss_cold, schematic |
 |---|---|---|---|
-| `trip` | one rx_slice, self-set cycle and a seven-step search by `alter` | 180 | 55 s |
+| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 12.8 s |
 | `idle` | rx_macro, 60 idle cycles | 12 | 86 s |
 | `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 57 s |
 | `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 452 s |
@@ -151,7 +153,7 @@ Each bench is a plain ngspice deck in `benches/` that prints the figure names of
 | `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 20 s |
 | `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 9 s |
 
-Run A of `signoff run signoff/mikpad_rx.toml` took 25.6 min wall and 164 CPU-min, and run B of `signoff run signoff/rx_slice.toml` took 48 s wall and 4.7 CPU-min. The whole `.ci/run` on a clean clone of commit 80533cc with an empty HOME took 23.2 min wall and 159 CPU-min, ended SIGNOFF OPEN on both configurations, and gave the same table as runs A and B.
+The whole `.ci/run` on a clean clone of commit ce47795 with an empty HOME took 47.6 min wall and 274 CPU-min (user and sys) on 8 cores, shared for part of the time with the crossings, variants and window runs. It passed 140 tests and ended SIGNOFF OPEN on `mikpad_rx` (every failing row pending) and SIGNOFF PASS on `rx_slice`. That is over the 200 CPU-minute budget that a 2-core machine needs, and the budget stands on the pending list.
 
 ## Repository
 
