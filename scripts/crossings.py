@@ -17,6 +17,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corner  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from mikpad.runs import prepare  # noqa: E402
+
 MAX_JOBS = 3
 PASSIVES = {"slice": "benches/crossings/slice_passives.toml", "macro": "benches/crossings/macro_passives.toml"}
 SPECIFIED = {"slice": "signoff/rx_slice.toml", "macro": "signoff/mikpad_rx.toml"}
@@ -205,15 +209,9 @@ def main():
     parser.add_argument("--crossings", nargs="+", default=list(CROSSINGS), choices=list(CROSSINGS))
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     args = parser.parse_args()
-    if not 1 <= args.jobs <= MAX_JOBS:
-        sys.exit(f"crossings: --jobs must be 1 to {MAX_JOBS}")
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("crossings: PDK_ROOT is not set")
     work = os.path.join(ROOT, args.work)
-    os.makedirs(work, exist_ok=True)
     table = os.path.join(work, "crossings.csv")
-    if os.path.exists(table):
-        os.remove(table)
+    prepare("crossings", args.jobs, MAX_JOBS, work, table)
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -2,7 +2,6 @@
 """Extract slice_core in Magic's low and high capacitance variants and run the trip bench on each, through signoff."""
 import argparse
 import csv
-import math
 import os
 import re
 import resource
@@ -14,6 +13,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from mikpad.figures import number as read_number  # noqa: E402
+from mikpad.runs import prepare  # noqa: E402
 CELL = "slice_core"
 PEX_CONFIG = "signoff/rx_slice.toml"
 CONFIG = "benches/variants/variants.toml"
@@ -45,13 +48,7 @@ class VariantError(Exception):
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise VariantError(f"{what} is not a number: {text!r}")
-    if not math.isfinite(value):
-        raise VariantError(f"{what} is not finite: {text!r}")
-    return value
+    return read_number(text, what, VariantError)
 
 
 def spice_number(text):
@@ -476,15 +473,9 @@ def main():
     parser.add_argument("--work", default="build/variants")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     args = parser.parse_args()
-    if not 1 <= args.jobs <= MAX_JOBS:
-        sys.exit(f"variants: --jobs must be 1 to {MAX_JOBS}")
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("variants: PDK_ROOT is not set")
     work = os.path.join(ROOT, args.work)
-    os.makedirs(work, exist_ok=True)
     output = os.path.join(work, "variants.csv")
-    if os.path.exists(output):
-        os.remove(output)
+    prepare("variants", args.jobs, MAX_JOBS, work, output)
 
     start = time.monotonic()
     try:

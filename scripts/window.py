@@ -3,7 +3,6 @@
 import argparse
 import csv
 import glob
-import math
 import os
 import re
 import resource
@@ -14,6 +13,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from mikpad.figures import number as read_number  # noqa: E402
 CONFIG = "signoff/rx_slice.toml"
 BENCH = "slice_step"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -32,13 +34,7 @@ class WindowError(Exception):
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise WindowError(f"{what} is not a number: {text!r}")
-    if not math.isfinite(value):
-        raise WindowError(f"{what} is not finite: {text!r}")
-    return value
+    return read_number(text, what, WindowError)
 
 
 def parse_log(text, exit_code=0):
