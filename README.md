@@ -100,7 +100,7 @@ On a fresh machine these two commands do all the set-up:
 | precharge nMOS | isolated p-wells in one deep n-well tied to vdda, one p-well for each of vhi, vmid and vlo; each pMOS in an n-well tied to its tap |
 | replicas | met4 plates over clear field under a met5 lid tied to vssa, so they share the pad plate's dielectric and no sensor electrode reaches them |
 
-The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. `make replica` on commit ce47795 (extracted, tt) gives a pad node of 229.65 fF and replica nodes of 114.81 and 114.97 fF, ratios of 0.9999 and 1.0012. Magic DRC, the kit's KLayout DRC, netgen LVS (108 devices, 13 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
+The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. `make replica` on commit ce47795 (extracted, tt) gives a pad node of 229.65 fF and replica nodes of 114.81 and 114.97 fF, ratios of 0.9999 and 1.0012. Magic DRC, the kit's KLayout DRC, netgen LVS (108 devices, 13 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS. In the link run folder of that CI run at ff_hot, `cells.spice` holds slice_core as extracted by Magic and `run.sp` holds no schematic copy of it.
 
 The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the core in Magic's `ngspice(hrhc)` and `ngspice(lrlc)` styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-22 on commit ce47795 (extracted, 12 runs, 4 CPU-min) gave:
 
