@@ -19,6 +19,7 @@ import corner  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from mikpad.figures import printed  # noqa: E402
 from mikpad.runs import prepare  # noqa: E402
 
 MAX_JOBS = 3
@@ -75,26 +76,7 @@ class CrossingError(Exception):
 
 
 def figures(text, names):
-    """Values printed once each as `name = number`; a name printed twice or not at all fails."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise CrossingError(f"{name} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise CrossingError(f"{name} is not a number: {match.group(2)!r}")
-        if not math.isfinite(value):
-            raise CrossingError(f"{name} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CrossingError(f"no {', '.join(missing)} printed")
-    return found
+    return printed(text, names, CrossingError)
 
 
 def misses(text, pattern):

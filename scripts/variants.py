@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from mikpad.figures import number as read_number  # noqa: E402
+from mikpad.figures import number as read_number, printed  # noqa: E402
 from mikpad.runs import prepare  # noqa: E402
 CELL = "slice_core"
 PEX_CONFIG = "signoff/rx_slice.toml"
@@ -306,18 +306,7 @@ def extract_variants(work):
 
 def figures(text, names):
     """Values printed once each as `name = number`."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        if match.group(1) in found:
-            raise VariantError(f"{match.group(1)} printed twice")
-        found[match.group(1)] = number(match.group(2), match.group(1))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise VariantError(f"no {', '.join(missing)} printed")
-    return found
+    return printed(text, names, VariantError)
 
 
 def trip_figures(text, exit_code):
