@@ -3,7 +3,6 @@
 import argparse
 import csv
 import glob
-import math
 import os
 import re
 import resource
