@@ -2,7 +2,7 @@ CORNER ?= tt
 BLOCK ?= strongarm
 PYTHON ?= python3
 
-.PHONY: test link wake stimulus block coupling replica controller signoff clean
+.PHONY: test link wake stimulus block coupling replica controller signoff clean layout layout-plot window crossings extract-variants
 
 test: build/requirements.stamp layout
 	$(PYTHON) -m pytest -q tests
@@ -58,8 +58,6 @@ signoff: controller layout stimulus build/requirements.stamp
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
 
-.PHONY: window crossings
-
 # one slice against the sensor edge's lead, at tt, ss_cold and ff_hot
 window: layout
 	$(PYTHON) scripts/window.py --work build/window
@@ -67,8 +65,6 @@ window: layout
 # each block's shortest testbench once at each crossing of the specification's ranges
 crossings: layout
 	$(PYTHON) scripts/crossings.py --work build/crossings
-
-.PHONY: extract-variants
 
 # slice_core extracted in Magic's ngspice(hrhc) and ngspice(lrlc) styles, with the trip bench at tt at both supply ends
 extract-variants: layout

@@ -34,4 +34,4 @@ def draw_replicas(drawing, x, y, width, heights, gap, tabs, tab_end):
         drawing.box("met4", left, tie_y - TIE_WIDTH / 2, end, tie_y + TIE_WIDTH / 2)
         for k in range(max(1, int((end - left - 0.8) / 1.6))):
             drawing.via(left + 0.8 + k * 1.6, tie_y, "met4", "met5")
-    return ("met4", x + 1.3, tie_y), plate_y + height + LID_MARGIN
+    return ("met4", x + 1.3, tie_y)

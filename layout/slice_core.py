@@ -40,6 +40,16 @@ def up(drawing, spot, top):
     return x, y
 
 
+def dogleg(drawing, start, level, end):
+    """met4 down from start to level, met3 across, and met4 on to end, with via3 at both turns."""
+    (x1, y1), (x2, y2) = start, end
+    drawing.wire("met4", x1, y1, x1, level)
+    drawing.via(x1, level, "met3", "met4")
+    drawing.wire("met3", x1, level, x2, level)
+    drawing.via(x2, level, "met3", "met4")
+    drawing.wire("met4", x2, level, x2, y2)
+
+
 def draw(drawing):
     d = drawing
     labels = {}
@@ -54,7 +64,7 @@ def draw(drawing):
     gates = draw_precharge(d, AXIS - PRECHARGE_PAD_X, PRECHARGE_BOTTOM)
     control = draw_control(d, CONTROL_X, 0)
     lid_x = AXIS - REPLICA_GAP / 2 - REPLICA_WIDTH - 3.0
-    tie, lid_top = draw_replicas(d, lid_x, REPLICA_Y, REPLICA_WIDTH, REPLICA_HEIGHTS, REPLICA_GAP,
+    tie = draw_replicas(d, lid_x, REPLICA_Y, REPLICA_WIDTH, REPLICA_HEIGHTS, REPLICA_GAP,
                                  (amp_up["in_b"][1], amp_dn["in_b"][1]), amp_up["in_b"][2])
 
     # amplifier row rails, joined across the gaps and out to the trunks
@@ -116,13 +126,7 @@ def draw(drawing):
     # so the route crosses no part of the amplifier on met3
     route_y = AMP_Y - 0.8
     for amp, net in ((amp_up, "ref_hi"), (amp_dn, "ref_lo")):
-        bx, by = up(d, amp["in_b"], "met4")
-        gx, gy = up(d, gates[net], "met4")
-        d.wire("met4", bx, by, bx, route_y)
-        d.via(bx, route_y, "met3", "met4")
-        d.wire("met3", bx, route_y, gx, route_y)
-        d.via(gx, route_y, "met3", "met4")
-        d.wire("met4", gx, route_y, gx, gy)
+        dogleg(d, up(d, amp["in_b"], "met4"), route_y, up(d, gates[net], "met4"))
 
     # clock to both amplifiers
     clock_up, clock_dn = up(d, amp_up["clk"], "met3"), up(d, amp_dn["clk"], "met3")
@@ -130,12 +134,11 @@ def draw(drawing):
     labels["clk"] = ("met3", AXIS, clock_up[1])
 
     # decisions to the latches
-    decisions = (("up_p", amp_up["out_a"], latch_up["s"], AMP_Y + 11.0),
-                 ("up_n", amp_up["out_b"], latch_up["r"], AMP_Y + 13.5),
-                 ("dn_p", amp_dn["out_b"], latch_dn["s"], AMP_Y + 13.5),
-                 ("dn_n", amp_dn["out_a"], latch_dn["r"], AMP_Y + 11.0))
-    for net, out, latch, track in decisions:
-        ox, oy = up(d, out, "met4")
+    outputs = {"up_p": amp_up["out_a"], "up_n": amp_up["out_b"], "dn_p": amp_dn["out_b"], "dn_n": amp_dn["out_a"]}
+    decisions = (("up_p", latch_up["s"], AMP_Y + 11.0), ("up_n", latch_up["r"], AMP_Y + 13.5),
+                 ("dn_p", latch_dn["s"], AMP_Y + 13.5), ("dn_n", latch_dn["r"], AMP_Y + 11.0))
+    for net, latch, track in decisions:
+        ox, oy = up(d, outputs[net], "met4")
         lx, ly = up(d, latch, "met4")
         d.wire("met4", lx, ly, lx, track)
         d.via(lx, track, "met3", "met4")
@@ -147,16 +150,10 @@ def draw(drawing):
     # pre takes the lowest channel, far from the replica routes above the others, because it
     # falls while pad and replicas float and would kick the replicas more per farad than the pad
     channels = {"pre": 26.7, "up_p": 27.4, "up_n": 28.1, "dn_p": 28.8, "dn_n": 29.5}
-    sources = {"up_p": amp_up["out_a"], "up_n": amp_up["out_b"], "dn_p": amp_dn["out_b"],
-               "dn_n": amp_dn["out_a"], "pre": gates["pre"]}
+    starts = {net: spot[1:] for net, spot in outputs.items()}
+    starts["pre"] = up(d, gates["pre"], "met4")
     for net, channel in channels.items():
-        sx, sy = up(d, sources[net], "met4")
-        tx, ty = up(d, control[net], "met4")
-        d.wire("met4", sx, sy, sx, channel)
-        d.via(sx, channel, "met3", "met4")
-        d.wire("met3", sx, channel, tx, channel)
-        d.via(tx, channel, "met3", "met4")
-        d.wire("met4", tx, channel, tx, ty)
+        dogleg(d, starts[net], channel, up(d, control[net], "met4"))
 
     # outputs and controls labelled where they are
     for name, spot in (("up_b", amp_up["buf_a"]), ("dn_b", amp_dn["buf_b"]), ("hit_up", latch_up["q"]),
@@ -165,7 +162,6 @@ def draw(drawing):
         labels[name] = spot
     for name, (layer, x, y) in labels.items():
         d.port(layer, name, x, y)
-    return lid_top
 
 
 def main():
