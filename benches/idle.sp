@@ -27,9 +27,11 @@ vsensor3 sensor3 0 0
 
 .control
 set num_threads=1
+* trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
+option trtol=2
 save v(clk) v(up) v(dn) v(pad0) v(pad1) v(pad2) v(pad3)
 + v(hit_up0) v(hit_up1) v(hit_up2) v(hit_up3) v(hit_dn0) v(hit_dn1) v(hit_dn2) v(hit_dn3)
-tran 0.1n 6260n 0 0.5n
+tran 0.1n 6260n 0 1n
 
 * a max over a window past the end returns 0, so the run must have reached its end
 let last = time[length(time) - 1]

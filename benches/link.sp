@@ -55,10 +55,12 @@ cerr err 0 10f
 
 .control
 set num_threads=1
+* trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
+option trtol=2
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(up) v(dn) v(data) v(valid) v(err) i(vvdda)
-tran 0.1n $&stop
+tran 0.1n $&stop 0 1n
 
 * analog power over whole cycles of steady reception
 let failures = 0

@@ -42,8 +42,10 @@ chit_dn hit_dn 0 5f
 
 .control
 set num_threads=1
+* trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
+option trtol=2
 save v(clk) v(up_b) v(dn_b) v(hit_up) v(hit_dn) v(pad)
-tran 0.1n 900n
+tran 0.1n 900n 0 1n
 
 * expected decisions at the rising edges 250 ns to 850 ns: 1 up, -1 down, 0 quiet
 compose expected values 1 (-1) 0 1 0 (-1) 0

@@ -30,8 +30,10 @@ vsensor3 sensor3 0 pwl(0 0 225n 0 227n 1.6 325n 1.6 327n 0 825n 0 827n 1.6 925n 
 
 .control
 set num_threads=1
+* trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
+option trtol=2
 save v(clk) v(up) v(dn)
-tran 0.1n 1150n
+tran 0.1n 1150n 0 1n
 
 * expected at the rising edges 250 ns to 1050 ns: 1 up, -1 down, 0 quiet
 compose expected values 1 (-1) 0 1 (-1) 0 1 (-1) 0

@@ -48,6 +48,8 @@ chit_dn hit_dn 0 5f
 
 .control
 set num_threads=1
+* trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
+option trtol=2
 save v(up_b) v(dn_b) v(pad) v(xdut.xcore.ref_hi) v(xdut.xcore.up_n)
 
 * 1.6 V at the sensor is a 100 mV step at tt
@@ -143,9 +145,9 @@ while run le 16
   alter @vsense_up[pulse] = [ 0 $&amp_up 125n 2n 2n 1u 2u ]
   alter @vsense_dn[pulse] = [ 0 $&amp_dn 225n 2n 2n 1u 2u ]
   if test_dn
-    tran 0.1n 290n
+    tran 0.1n 290n 0 1n
   else
-    tran 0.1n 190n
+    tran 0.1n 190n 0 1n
   end
 
   * decisions, each judged up to 10 ns before the falling edge

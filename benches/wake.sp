@@ -54,10 +54,12 @@ cerr err 0 10f
 
 .control
 set num_threads=1
+* trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
+option trtol=2
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(sleep) v(sensor) v(data) v(valid) v(err) v(pad0) v(xdut.xslice0.xcore.ref_hi) v(xdut.xslice0.xcore.ref_lo) v(xdut.xslice0.vmid)
-tran 0.1n $&stop
+tran 0.1n $&stop 0 1n
 
 * pad, replicas and vmid of one slice at the end of the long sleep
 let failures = 0
