@@ -48,7 +48,10 @@ Trip judged within 8 ns
    The trip bench judged each decision within 8 ns of its clock edge. On the extracted core the DN amplifier at ss_cold decides more slowly than that near its trip point, so the search left its window at 80 mV. A decision made anywhere in the high phase reaches the tree latch and the controller, so decisions are now judged up to 10 ns before the falling edge, and the trip points at ss_cold and 1.62 V are 44.5 and 43.5 mV (schematic 45.9 and 44.9 mV). Speed is the delay row's concern.
 
 Slow DN decision at ss_cold
-   On the extracted core the DN decision of a 100 mV step at ss_cold takes 9.3 ns (``slice_step``, schematic 5.7 ns) and the macro's delay is 10.36 ns against 8 ns (``step``). The kick leaves the DN pair near its threshold, so every femtofarad on its inputs and inner nodes counts. Dropping the input-to-tail couplings from the extracted netlist gives 8.0 ns, dropping all amplifier-to-input couplings 7.3 ns, and dropping every parasitic but the inputs' also 7.3 ns. The first attempt, the balanced input bars, left the slice at 11.8 ns. The second, moving ``pre`` off the replicas, brought it to 9.3 ns. The third cut the amplifier's wiring: the input islands 0.68 um further apart, the tail device split under each island's tail strip, the gate stacks at the input legs and the latch columns spread. Input-to-tail coupling fell from 0.68 to 0.57 fF and lp-ln from 2.05 to 1.57 fF, and the slice decides in 8.95 ns and the macro in 9.99 ns (``.ci/run`` on commit ce47795). About half of each input's coupling to its tail and drain is the gate finger beside its contact strip, and all lp and ln wiring is worth about 1 ns, so wiring alone cannot bring the slice near the schematic's 5.7 ns. The row stays open. A faster DN decision needs a change to the circuit, for example a higher common mode at evaluation.
+   On the extracted core the DN decision of a 100 mV step at ss_cold takes 9.3 ns (``slice_step``, schematic 5.7 ns) and the macro's delay is 10.36 ns against 8 ns (``step``). The kick leaves the DN pair near its threshold, so every femtofarad on its inputs and inner nodes counts. Dropping the input-to-tail couplings from the extracted netlist gives 8.0 ns, dropping all amplifier-to-input couplings 7.3 ns, and dropping every parasitic but the inputs' also 7.3 ns. The first attempt, the balanced input bars, left the slice at 11.8 ns. The second, moving ``pre`` off the replicas, brought it to 9.3 ns. The third cut the amplifier's wiring: the input islands 0.68 um further apart, the tail device split under each island's tail strip, the gate stacks at the input legs and the latch columns spread. Input-to-tail coupling fell from 0.68 to 0.57 fF and lp-ln from 2.05 to 1.57 fF, and the slice decides in 8.95 ns and the macro in 9.99 ns (``.ci/run`` on commit ce47795). About half of each input's coupling to its tail and drain is the gate finger beside its contact strip, and all lp and ln wiring is worth about 1 ns, so wiring alone cannot bring the slice near the schematic's 5.7 ns. A faster DN decision needed a change to the circuit.
+
+Kick at evaluation
+   The fourth attempt changes the circuit. When ``clk`` rises, the tail falls and the input pair's channels form, pulling charge from both inputs: 84 mV on the pad at ss_cold and 144 mV at ff_hot and 1.98 V (``trip``, extracted). Each amplifier input now carries a dummy nMOS, 4/0.5 um, with its gate on the input and drain and source on ``clk``. Its channel, on while ``clk`` is low, vanishes as ``clk`` rises and hands charge back, and it follows the pair's channel charge over the corners because it is the same kind of device at the same length. Added by hand to the extracted netlist at ss_cold, with the old coupling capacitor and so a step somewhat under 100 mV, dummies 2, 4 and 8 um wide gave slice decisions of 6.3, 4.5 and 2.8 ns against 9.2 ns (``slice_step``), and 3 and 4 um wide gave macro delays of 6.4 and 5.7 ns against 10.1 ns (``step``). The 4 um dummy is drawn beside the precharge gates (``layout/cancel.py``). The pad node grows from 229.7 to 269.4 fF, so the 100 mV coupling capacitor grows from 13.47 to 16.84 fF (``make coupling``) and the replica plates from 40.5 and 40.25 to 40.8 and 40.65 um (``make replica``: ratios 0.9995 and 0.9996). The kick at ss_cold falls to 37 mV on the pad, the slice decides in 4.57 ns (``slice_step``) and the macro in 5.74 ns (``step``), both on the extracted core at ss_cold. The UP trip point at ff_hot and 1.98 V moves from 71.3 to 72.5 mV (3 sigma of 30 samples, ``signoff sim`` of ``trip``), and the kick difference between pad and replica at tt grows from -7.3 to -12.1 mV; the upper limit keeps 2.5 mV of room there. The clock now also moves the dummies' channel charge, and the link at tt draws 128.2 uW against 122.3 uW, with 0 bit errors (``signoff sim`` of ``link``).
 
 Ladder and precharge
 --------------------

@@ -251,6 +251,7 @@ def draw_amplifier(drawing, x, y, mirror=False):
     for sign in (-1, 1):
         d.via(sign * CLOCK_X, clock_low, "li", "met2")
     d.wire("met2", -CLOCK_X, clock_low, -CLOCK_X, CLOCK_STUB_Y)
+    spots["clk_stub"] = (-CLOCK_X, clock_low)
 
     # cross-coupled pairs
     nmos = []

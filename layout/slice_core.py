@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.amplifier import draw_amplifier, draw_latch  # noqa: E402
+from layout.cancel import draw_cancel  # noqa: E402
 from layout.control import draw_control  # noqa: E402
 from layout.devices import Drawing  # noqa: E402
 from layout.precharge import draw_precharge  # noqa: E402
@@ -23,9 +24,12 @@ LATCH_RISE = 9.3
 PRECHARGE_PAD_X = 7.085
 PRECHARGE_BOTTOM = 18.93
 CONTROL_X = 33.5
+# the dummies left of the precharge gates, their spurs between the gates and the lowest channel
+CANCEL_X = 4.6
+CANCEL_Y = 19.1
 REPLICA_WIDTH = 26.0
 # trimmed from the extracted node capacitances (make replica) to half the pad node
-REPLICA_HEIGHTS = (40.5, 40.25)
+REPLICA_HEIGHTS = (40.8, 40.65)
 REPLICA_GAP = 4.0
 REPLICA_Y = AMP_Y + AMP_HEIGHT + 3.5
 RAIL = 0.48
@@ -132,6 +136,16 @@ def draw(drawing):
     clock_up, clock_dn = up(d, amp_up["clk"], "met3"), up(d, amp_dn["clk"], "met3")
     d.wire("met3", clock_up[0], clock_up[1], clock_dn[0], clock_dn[1])
     labels["clk"] = ("met3", AXIS, clock_up[1])
+
+    # kick-cancelling dummies: the clock down from the UP amplifier's stub, each input's spur
+    # across from its route to the gates
+    _, stub_x, stub_y = amp_up["clk_stub"]
+    cancel = draw_cancel(d, CANCEL_X, CANCEL_Y, stub_x)
+    d.wire("met2", stub_x, stub_y, stub_x, cancel["clk"][2])
+    for net, route_x in (("ref_hi", gates["ref_hi"][1]), ("pad", pad_x), ("ref_lo", gates["ref_lo"][1])):
+        _, x, y = cancel[net]
+        d.wire("met3", x, y, route_x, y)
+        d.via(route_x, y, "met3", "met4")
 
     # decisions to the latches
     outputs = {"up_p": amp_up["out_a"], "up_n": amp_up["out_b"], "dn_p": amp_dn["out_b"], "dn_n": amp_dn["out_a"]}
