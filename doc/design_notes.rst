@@ -92,6 +92,9 @@ clk_s high entering power-down
 clk_s load estimate
    The first testbench loaded clk_s with 350 fF. Eight amplifiers take 88 to 100 fF (four 1/0.15 um reset pMOS, the tail reset and a 4/0.15 um tail each), so the testbench now loads clk_s with eight StrongARM instances.
 
+Clock rail sag with the kick-cancelling dummies
+   With a dummy on each amplifier input, the eight amplifiers draw 430 fC from clk_s on a rising edge (``and_tree_tb`` at tt), and the clock rail's 1 pF of decoupling sagged to 0.89 of the supply at tt and 0.88 at three crossings (``make crossings``), under the 0.9 that the testbench allows. The clock rail now has 2 pF, and its lowest point is 0.917, 0.927 and 0.912 of the supply at tt, ss_cold and ff_hot, and the block passes at every crossing.
+
 Receive controller
 ------------------
 

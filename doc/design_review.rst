@@ -110,12 +110,12 @@ The plan was read before design work by reviewers who had no part in it, and aga
    * - R20
      - The delay row had about 1 ns of room on the schematic, and extraction adds wire to the latch and buffer nodes.
      - high
-     - The StrongARM's inner nodes and buffer outputs are kept short in the layout, and the extracted delay at ss_cold is held against 7.2 ns before other layout work.
+     - The StrongARM's inner nodes and buffer outputs are kept short in the layout, and the extracted delay at ss_cold is held against 7.2 ns before other layout work. Wiring alone left it at 9.99 ns, so each amplifier input carries a dummy nMOS on the clock that hands back the pair's channel charge at evaluation (design notes, Kick at evaluation).
      - ``delay`` row on the extracted core
    * - R21
      - The first cut's CI took 187 CPU-minutes, and the extracted core and the model make every run slower, which a 2-core machine cannot finish in time.
      - high
-     - The trip search starts from a 30 mV bracket around the nominal trip and simulates the window ends only when it reaches them, which halves its cost. The whole CI is budgeted at 200 CPU-minutes.
+     - The trip search starts from a 30 mV bracket around the nominal trip and simulates the window ends only when it reaches them, which halves its cost. Every transient runs with trtol 2 and steps of at most 1 ns, which keeps the figures within 0.02 ns and 0.03 mV of finer steps and cuts each run to about a third. The whole CI is budgeted at 200 CPU-minutes.
      - the CI time recorded in the README
    * - R22
      - The drawn core's schematic holds no replica or wire capacitors, so any run that includes it directly simulates replicas of about 10 fF.
