@@ -6,7 +6,7 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ```
  sensor ──┤├── pad[i] (48 um plate, 173 fF)
- 5 kOhm   13.5 fF  │
+ 5 kOhm   16.8 fF  │
                    ▼
    ┌──────────────── rx_slice[i], i = 0..3 ─────────────────┐
    │ ladder (vhi, vmid, vlo) ─ precharge ─ ref_hi, pad, ref_lo │
@@ -90,44 +90,45 @@ On a fresh machine these two commands do all the set-up:
 
 ## Layout
 
-`slice_core`, the fast part of one slice, is drawn by `layout/slice_core.py` with klayout.db from the kit's layers: four precharge gates, both StrongARMs with their buffer chains and SR latches, the self-setting gate, the header with its decap, and the two replica plates. It is 64 by 102 um (6,537 um2), and every port is labelled on metal in the top cell. `rx_slice` is wiring only: the ladder, which stays a schematic block with its MIM decoupling, the core and a 5 fF estimate of the pad's route. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches. `make layout-plot` draws `doc/slice_core.png`.
+`slice_core`, the fast part of one slice, is drawn by `layout/slice_core.py` with klayout.db from the kit's layers: four precharge gates, both StrongARMs with their buffer chains, SR latches and kick-cancelling dummies, the self-setting gate, the header with its decap, and the two replica plates. It is 64 by 102 um (6,556 um2), and every port is labelled on metal in the top cell. `rx_slice` is wiring only: the ladder, which stays a schematic block with its MIM decoupling, the core and a 5 fF estimate of the pad's route. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches. `make layout-plot` draws `doc/slice_core.png`.
 
 | Part | How it is drawn |
 |---|---|
 | input pairs | ABBA as two mirrored islands with dummy poly at both ends and between them; each input leaves one island at the top and the other at the bottom, so both inputs couple alike to tail and drains |
 | cross-coupled pairs | four single-finger islands in B A A B order |
 | UP and DN amplifiers | mirror images about the pad's axis; the pad rises on the axis to both a inputs, each replica drops from its plate to its b input |
+| kick-cancelling dummies | one 4/0.5 um nMOS for each amplifier input in a row beside the precharge gates, drain and source on the clock, each input's gate reached by a spur from its route |
 | precharge nMOS | isolated p-wells in one deep n-well tied to vdda, one p-well for each of vhi, vmid and vlo; each pMOS in an n-well tied to its tap |
 | replicas | met4 plates over clear field under a met5 lid tied to vssa, so they share the pad plate's dielectric and no sensor electrode reaches them |
 
-The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. `make replica` on commit ce47795 (extracted, tt) gives a pad node of 229.65 fF and replica nodes of 114.81 and 114.97 fF, ratios of 0.9999 and 1.0012. Magic DRC, the kit's KLayout DRC, netgen LVS (108 devices, 13 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS. In the link run folder of that CI run at ff_hot, `cells.spice` holds slice_core as extracted by Magic and `run.sp` holds no schematic copy of it.
+The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. `make replica` on commit e29f925 (extracted, tt) gives a pad node of 269.41 fF and replica nodes of 134.64 and 134.66 fF, ratios of 0.9995 and 0.9996; the dummies' gates add about 17 fF to each input while the clock is low, so the 100 mV coupling capacitor is 16.84 fF (`make coupling`, in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (119 devices by netgen's count, 13 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS. In the link run folder of the CI run named under Results, at ff_hot, `cells.spice` holds slice_core as extracted by Magic and `run.sp` holds no schematic copy of it.
 
-The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the core in Magic's `ngspice(hrhc)` and `ngspice(lrlc)` styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-22 on commit ce47795 (extracted, 12 runs, 4 CPU-min) gave:
+The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the core in Magic's `ngspice(hrhc)` and `ngspice(lrlc)` styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-23 on commit e29f925 (extracted, 12 runs, 1.5 CPU-min) gave:
 
 | Extraction | Supply | Replica ratio, hi and lo | trip_up | trip_dn |
 |---|---|---|---|---|
-| typical | 1.62 V | 1.000, 1.001 | 47.1 mV | 44.4 mV |
-| typical | 1.98 V | 1.000, 1.001 | 60.6 mV | 55.2 mV |
-| high | 1.62 V | 0.991, 0.990 | 47.1 mV | 44.7 mV |
-| high | 1.98 V | 0.991, 0.991 | 59.7 mV | 54.9 mV |
-| low | 1.62 V | 0.986, 0.988 | 45.7 mV | 45.6 mV |
-| low | 1.98 V | 0.987, 0.988 | 59.5 mV | 57.2 mV |
+| typical | 1.62 V | 1.000, 0.999 | 47.6 mV | 48.6 mV |
+| typical | 1.98 V | 0.999, 1.000 | 60.6 mV | 57.8 mV |
+| high | 1.62 V | 0.995, 0.993 | 46.9 mV | 46.9 mV |
+| high | 1.98 V | 0.994, 0.994 | 59.5 mV | 56.6 mV |
+| low | 1.62 V | 0.987, 0.984 | 47.2 mV | 49.5 mV |
+| low | 1.98 V | 0.985, 0.986 | 62.1 mV | 57.5 mV |
 
-Every trip point stays within 25 to 75 mV, and the variants move them by at most 2 mV. The ratio falls a little in both variants because part of the pad node (the coupling capacitor and the gates) does not move with the tables.
+Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.7 mV. The ratio falls a little in both variants because part of the pad node (the coupling capacitor and the gates) does not move with the tables.
 
 ## Sensing window and crossings
 
-A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-22 on commit f91dba8 simulated the extracted core without mismatch (144 runs, 35 CPU-min).
+A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-23 on commit e29f925 simulated the extracted core without mismatch (144 runs, 12.4 CPU-min).
 
 | Corner | Leads with every decision right | Worst decision delay in the window |
 |---|---|---|
-| tt | 41 to 1 ns | 1.71 ns |
-| ss_cold | 36 to 1 ns | 9.00 ns |
-| ff_hot | 43 to 2 ns | 0.81 ns |
+| tt | 41 to 1 ns | 1.20 ns |
+| ss_cold | 36 to 1 ns | 4.61 ns |
+| ff_hot | 43 to 1 ns | 0.69 ns |
 
-An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. At ff_hot an edge 1 ns ahead of the clock is missed. An earlier run on the schematic gave 42 to 1, 39 to 1 and 44 to 2 ns.
+An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
 
-`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`. The run of 2026-12-22 on commit f91dba8 simulated the extracted core (25 runs, 16.5 CPU-min) and wrote `build/crossings/crossings.csv`.
+`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`. The run of 2026-12-23 on commit 1105041 simulated the extracted core (25 runs, 5 CPU-min) and wrote `build/crossings/crossings.csv`.
 
 | Block (testbench) | ss hot | ff cold | ff 1.62 V hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
@@ -135,9 +136,9 @@ An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earl
 | strongarm (`strongarm_tb`) | pass | pass | pass | pass | pass |
 | and_tree (`and_tree_tb`) | pass | pass | pass | pass | pass |
 | slice (`slice_step`), extracted | 0 errors | 0 errors | 0 errors | 0 errors | 0 errors |
-| macro (`step`), extracted, delay | 0 errors, 4.04 ns | 0 errors, 1.33 ns | 0 errors, 2.45 ns | 0 errors, 9.56 ns | 0 errors, 1.32 ns |
+| macro (`step`), extracted, delay | 0 errors, 3.22 ns | 0 errors, 1.18 ns | 0 errors, 2.02 ns | 0 errors, 5.54 ns | 0 errors, 1.25 ns |
 
-The ladder misses its two open budgets at every crossing: the vmid residual is 4.5 to 5.4 mV against 2 mV, and the taps are 10.7 to 30.9 mV from final 150 ns after the release against 1 mV. At ss hot and at ff with high passives the taps are also 1.83 and 1.85 mV from final 100 ns after the release. Both budgets stay on the pending list with these figures. The macro's delay of 9.56 ns at ss with low passives misses 8 ns for the same reason as at ss_cold, and stands under the pending `delay` row. An earlier run on the schematic gave the same passes with macro delays of 1.09 to 6.29 ns.
+The ladder misses its two open budgets at every crossing: the vmid residual is 4.5 to 5.4 mV against 2 mV, and the taps are 10.7 to 30.9 mV from final 150 ns after the release against 1 mV. At ss hot and at ff with high passives the taps are also 1.83 and 1.85 mV from final 100 ns after the release. Both budgets stay on the pending list with these figures. The AND tree's clock rail sagged under its limit at four crossings once the dummies loaded the clock, and passes everywhere with twice the decoupling (design notes). Before the dummies the macro's delay at ss with low passives was 9.56 ns (commit f91dba8), and an earlier run on the schematic gave macro delays of 1.09 to 6.29 ns.
 
 ## Benches and CPU time
 
