@@ -111,7 +111,7 @@ ngspice control language
    ``>`` and ``<`` in a ``let`` are output and input redirections, so comparisons are written ``gt`` and ``lt``. A vector made by ``let`` after a ``tran`` belongs to that run's plot and is gone after the next ``tran``, so results that outlive a run are made before the first one. A measure preset to -1 misread a settled voltage of -0.1 uV as missing, so presets are -999.
 
 CI time with the extracted core
-   With the trip search halved (12.8 s instead of 27 s for one run at ss_cold on the schematic) the first CI with the extracted core still took 274 CPU-min against a budget of 200 (``.ci/run`` on commit ce47795). The extracted core carries about 450 coupling capacitors a slice, and the macro runs took about twice as long as on the schematic. The cause was the time step: every transient ran with steps of at most 0.1 ns through 50 ns of quiet half cycles. The benches now run with ngspice's trtol at 2 and steps of at most 1 ns, so the truncation error sets the step at the edges. Checked with ``signoff sim`` on the extracted core at ss_cold: the step bench's delay is 9.990 ns against 9.971 ns with steps of at most 0.05 ns and 9.989 ns with the old setting (35 s against 100 s and 201 s), and the shortest delay 2.968 ns against 2.974 ns; the trip bench's trip points move 0.03 mV or less (8 s against 18 s); the link at tt keeps 0 bit errors and 122.3 uW against 122.0 uW (298 s against 1,337 s under CI's load); the wake bench at ss_cold keeps 440.71 ns. Steps of at most 1 ns with the default trtol were faster but moved the shortest delay by 0.23 ns, so trtol stays at 2.
+   With the trip search halved (12.8 s instead of 27 s for one run at ss_cold on the schematic) the first CI with the extracted core still took 274 CPU-min against a budget of 200 (``.ci/run`` on commit ce47795). The extracted core carries about 450 coupling capacitors a slice, and the macro runs took about twice as long as on the schematic. The cause was the time step: every transient ran with steps of at most 0.1 ns through 50 ns of quiet half cycles. The benches now run with ngspice's trtol at 2 and steps of at most 1 ns, so the truncation error sets the step at the edges. Checked with ``signoff sim`` on the extracted core at ss_cold: the step bench's delay is 9.990 ns against 9.971 ns with steps of at most 0.05 ns and 9.989 ns with the old setting (35 s against 100 s and 201 s), and the shortest delay 2.968 ns against 2.974 ns; the trip bench's trip points move 0.03 mV or less (8 s against 18 s); the link at tt keeps 0 bit errors and 122.3 uW against 122.0 uW (298 s against 1,337 s under CI's load); the wake bench at ss_cold keeps 440.71 ns. Steps of at most 1 ns with the default trtol were faster but moved the shortest delay by 0.23 ns, so trtol stays at 2. The whole CI on a clean clone of commit 673eca0 then took 100.5 CPU-min and 13.2 min wall.
 
 Power-down current with the controls out of place
    The ``sleep`` deck checked that ``pd`` and ``preset`` were high and the clock and ``fast`` low, but only printed the result, so a bench whose controls had not reached power-down would still have reported its supply current as ``idd_pd_na``. The deck now fails the run when a control is out of place.

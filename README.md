@@ -27,20 +27,20 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every transistor figure below comes from the whole `.ci/run` on a clean clone of commit ce47795 on 2026-12-22, simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration, which ended SIGNOFF PASS.
+Every transistor figure below comes from the whole `.ci/run` on a clean clone of commit 673eca0 on 2026-12-23, simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration, which ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted core | met |
 | `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted core | met |
 | `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted core | met |
-| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 34.2 to 71.3 mV | 71.3 mV at ff_hot, 1.98 V | extracted core | met |
-| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 33.4 to 66.8 mV | 66.8 mV at ss_cold, 1.98 V | extracted core | met |
+| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 36.2 to 72.5 mV | 72.5 mV at ff_hot, 1.98 V | extracted core | met |
+| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 37.8 to 69.6 mV | 69.6 mV at ss_cold, 1.98 V | extracted core | met |
 | `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted core | met |
-| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 9.99 ns | ss_cold | extracted core | missed, pending after three recorded attempts (6.57 ns on the schematic) |
+| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 5.70 ns | ss_cold | extracted core | met |
 | `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted core | met |
 | `pd_current`: analog supply current in power-down | at most 100 nA | 1.20 nA | ff_hot | extracted core | met |
-| `active_power`: analog active power at 10 MHz | at most 140 uW | 122.1 uW | tt | extracted core | met |
+| `active_power`: analog active power at 10 MHz | at most 140 uW | 128.2 uW | tt | extracted core | met |
 | `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted core | met |
 | `ber`: log10 of the bit error rate, model | at most -9 | | | | pending, the model is not built yet |
 | `model_agreement`: 50% detection step, model against transistors | at most 10 mV | | | | pending, the model is not built yet |
@@ -51,7 +51,7 @@ Every transistor figure below comes from the whole `.ci/run` on a clean clone of
 
 The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge.
 
-The delay row is missed on the extracted core. At ss_cold the kick at evaluation leaves the DN pair near its threshold, and the drawn amplifier's input and inner-node capacitance slows its decision from 5.7 ns (schematic) to about 9 ns. Three layout attempts and their figures are in the design notes, and the row stays on the pending list.
+The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brings it to 5.70 ns at the cost of 6 uW and 1.2 mV on the highest UP trip point. The four attempts are in the design notes.
 
 Rows on the pending list (`signoff/pending`) are not yet met or not yet built, and a release refuses them. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
@@ -142,19 +142,19 @@ The ladder misses its two open budgets at every crossing: the vmid residual is 4
 
 ## Benches and CPU time
 
-Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. The extracted core slows every slice and macro run, about twofold for the macro (the link at tt took 13.7 min wall on a loaded machine).
+Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. Every transient runs with ngspice's trtol at 2 and steps of at most 1 ns, which keeps the figures within 0.02 ns and 0.03 mV of finer steps (design notes). The times below are the wall time of one run at ss_cold in the CI run named under Results, on the extracted core, with eight runs sharing the cores, read from the run folders' file times.
 
-| Bench | Circuit | Runs in CI | CPU time of one run at ss_cold, schematic |
+| Bench | Circuit | Runs in CI | Wall time of one run at ss_cold in CI |
 |---|---|---|---|
-| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 12.8 s |
-| `idle` | rx_macro, 60 idle cycles | 12 | 86 s |
-| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 57 s |
-| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 452 s |
-| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 391 s |
-| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 20 s |
-| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 9 s |
+| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 5 to 7.5 s |
+| `idle` | rx_macro, 60 idle cycles | 12 | 185 to 224 s |
+| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 38 to 52 s |
+| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 275 s |
+| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 187 s |
+| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 11 s, at ff_hot, its only corner |
+| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 3 s |
 
-The whole `.ci/run` on a clean clone of commit ce47795 with an empty HOME took 47.6 min wall and 274 CPU-min (user and sys) on 8 cores, shared for part of the time with the crossings, variants and window runs. It passed 140 tests and ended SIGNOFF OPEN on `mikpad_rx` (every failing row pending) and SIGNOFF PASS on `rx_slice`. That is over the 200 CPU-minute budget that a 2-core machine needs, and the budget stands on the pending list.
+The whole `.ci/run` on a clean clone of commit 673eca0 with an empty HOME took 13.2 min wall and 100.5 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs. It passed 146 tests and ended SIGNOFF OPEN on `mikpad_rx` (every failing row pending) and SIGNOFF PASS on `rx_slice`. The CI run of commit ce47795, before the shorter time steps, took 47.6 min wall and 274 CPU-min.
 
 ## Repository
 
