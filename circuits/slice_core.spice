@@ -25,8 +25,8 @@ xpre_lo vsw vssa ref_lo vlo pre precharge
 
 * replicas
 * ref_hi and ref_lo carry met4 plates under a grounded met5 lid, drawn to half the pad node
-* (plate, gates and the 100 mV bench's coupling capacitor). They are interconnect with no
-* device, so only the extracted core carries them.
+* (plate, gates, kick-cancelling dummies and the 100 mV bench's coupling capacitor). They
+* are interconnect with no device, so only the extracted core carries them.
 
 * amplifiers
 xamp_up vsw vssa clk pad ref_hi up_p up_n strongarm
