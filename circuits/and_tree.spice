@@ -121,7 +121,7 @@ xclamp_dn dn pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xclamp_clk clk_s pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Both switched rails are grounded as well. Left floating they decay over milliseconds, and the
 * displacement current through their well junctions reads as leakage.
-xclamp_vclk vclk pd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the 2 pF decoupling in about 4 ns at ss_cold, twice the 1 pF figure
+xclamp_vclk vclk pd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the 2 pF decoupling in about 4 ns at ss_cold, scaled from 2 ns for 1 pF
 xclamp_vtree vtree pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

@@ -7,18 +7,17 @@ BUS_DROP = 0.6
 SPUR_RISE = 1.0
 SPUR_STEP = 0.67
 
-# left to right: the pad's two dummies between the replicas' ones, so each replica's finger
-# has one clock strip on the field side and the pad's fingers share the rest
+# left to right, each dummy on its own island, so all four have the same diffusion edges
 NETS = ("ref_hi", "pad", "pad", "ref_lo")
 
 
 def draw_cancel(drawing, x, y, clock_x):
     """Draws the four dummies with the lower left of the first diffusion at (x, y).
 
-    Returns the clock's spot on met2 on the bus at clock_x, which must lie between two diffusions,
-    and for each input net the met3
-    spot at the right end of its spur's start, where the net's route takes it on. The spurs leave
-    on met3 at one level a net, the lowest for ref_lo, and the gates rise to them on met4.
+    Returns the clock's spot on met2 on the bus at clock_x, which must lie between two islands,
+    and for each input net the met3 spot at the right end of its spur, where the net's route
+    takes it on. The spurs run on met3 at one level a net, the lowest for ref_lo, and the gates
+    rise to them on met4.
     """
     rows = [Row(drawing, "n", x + k * PITCH, y, DUMMY_W, DUMMY_L, ["clk", "clk"], [net], sides=["top"])
             for k, net in enumerate(NETS)]
