@@ -2,7 +2,6 @@
 """Size the bench sensor's coupling capacitors at tt through signoff and write benches/coupling.inc."""
 import argparse
 import glob
-import math
 import os
 import re
 import shutil
@@ -10,6 +9,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from mikpad.figures import number  # noqa: E402
+
 CONFIG = "benches/sizing/sizing.toml"
 BENCH = "coupling"
 CORNER = "tt"
@@ -31,13 +34,7 @@ def parse_figures(text, names=FIGURES):
     for line in text.splitlines():
         match = re.match(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
         if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise CouplingError(f"{match.group(1)} is not a number: {match.group(2)!r}")
-            if not math.isfinite(value):
-                raise CouplingError(f"{match.group(1)} is not finite")
-            found[match.group(1)] = value
+            found[match.group(1)] = number(match.group(2), match.group(1), CouplingError)
     missing = [name for name in names if name not in found]
     if missing:
         raise CouplingError(f"ngspice printed no {', '.join(missing)}")
