@@ -53,6 +53,9 @@ Slow DN decision at ss_cold
 Kick at evaluation
    The fourth attempt changes the circuit. When ``clk`` rises, the tail falls and the input pair's channels form, pulling charge from both inputs: 84 mV on the pad at ss_cold and 144 mV at ff_hot and 1.98 V (``trip``, extracted). Each amplifier input now carries a dummy nMOS, 4/0.5 um, with its gate on the input and drain and source on ``clk``. Its channel, on while ``clk`` is low, vanishes as ``clk`` rises and hands charge back, and it follows the pair's channel charge over the corners because it is the same kind of device at the same length. Added by hand to the extracted netlist at ss_cold, with the old coupling capacitor and so a step somewhat under 100 mV, dummies 2, 4 and 8 um wide gave slice decisions of 6.3, 4.5 and 2.8 ns against 9.2 ns (``slice_step``), and 3 and 4 um wide gave macro delays of 6.4 and 5.7 ns against 10.1 ns (``step``). The 4 um dummy is drawn beside the precharge gates (``layout/cancel.py``). The pad node grows from 229.7 to 269.4 fF, so the 100 mV coupling capacitor grows from 13.47 to 16.84 fF (``make coupling``) and the replica plates from 40.5 and 40.25 to 40.8 and 40.65 um (``make replica``: ratios 0.9995 and 0.9996). The kick at ss_cold falls to 37 mV on the pad, the slice decides in 4.57 ns (``slice_step``) and the macro in 5.74 ns (``step``), both on the extracted core at ss_cold. The UP trip point at ff_hot and 1.98 V moves from 71.3 to 72.5 mV (3 sigma of 30 samples, ``signoff sim`` of ``trip``), and the kick difference between pad and replica at tt grows from -7.3 to -12.1 mV; the upper limit keeps 2.5 mV of room there. The clock now also moves the dummies' channel charge, and the link at tt draws 128.2 uW against 122.3 uW, with 0 bit errors (``signoff sim`` of ``link``).
 
+Dummy spurs against the lowest channel
+   The first placement of the kick-cancelling dummies put the top spur 0.6 um under the ``pre`` channel, and Magic and KLayout both found met3 closer than 0.3 um at the channel's via and at the ref_hi route's via (``signoff run signoff/rx_slice.toml --only drc``). Lowering the row then put the bottom spur against ``pre``'s via stack at the precharge gates. The three spur levels now sit 0.67 um apart between the two, and DRC and LVS pass.
+
 Ladder and precharge
 --------------------
 
@@ -111,7 +114,7 @@ ngspice control language
    ``>`` and ``<`` in a ``let`` are output and input redirections, so comparisons are written ``gt`` and ``lt``. A vector made by ``let`` after a ``tran`` belongs to that run's plot and is gone after the next ``tran``, so results that outlive a run are made before the first one. A measure preset to -1 misread a settled voltage of -0.1 uV as missing, so presets are -999.
 
 CI time with the extracted core
-   With the trip search halved (12.8 s instead of 27 s for one run at ss_cold on the schematic) the first CI with the extracted core still took 274 CPU-min against a budget of 200 (``.ci/run`` on commit ce47795). The extracted core carries about 450 coupling capacitors a slice, and the macro runs took about twice as long as on the schematic. The cause was the time step: every transient ran with steps of at most 0.1 ns through 50 ns of quiet half cycles. The benches now run with ngspice's trtol at 2 and steps of at most 1 ns, so the truncation error sets the step at the edges. Checked with ``signoff sim`` on the extracted core at ss_cold: the step bench's delay is 9.990 ns against 9.971 ns with steps of at most 0.05 ns and 9.989 ns with the old setting (35 s against 100 s and 201 s), and the shortest delay 2.968 ns against 2.974 ns; the trip bench's trip points move 0.03 mV or less (8 s against 18 s); the link at tt keeps 0 bit errors and 122.3 uW against 122.0 uW (298 s against 1,337 s under CI's load); the wake bench at ss_cold keeps 440.71 ns. Steps of at most 1 ns with the default trtol were faster but moved the shortest delay by 0.23 ns, so trtol stays at 2. The whole CI on a clean clone of commit 673eca0 then took 100.5 CPU-min and 13.2 min wall.
+   With the trip search halved (12.8 s instead of 27 s for one run at ss_cold on the schematic) the first CI with the extracted core still took 274 CPU-min against a budget of 200 (``.ci/run`` on commit ce47795). The extracted core carries about 450 coupling capacitors a slice, and the macro runs took about twice as long as on the schematic. The cause was the time step: every transient ran with steps of at most 0.1 ns through 50 ns of quiet half cycles. The benches now run with ngspice's trtol at 2 and steps of at most 1 ns, so the truncation error sets the step at the edges. Checked with ``signoff sim`` on the extracted core at ss_cold: the step bench's delay is 9.990 ns against 9.971 ns with steps of at most 0.05 ns and 9.989 ns with the old setting (35 s against about 118 s and 201 s of CPU), and the shortest delay 2.968 ns against 2.974 ns; the trip bench's trip points move 0.03 mV or less (8 s against 18 s); the link at tt keeps 0 bit errors and 122.3 uW against 122.0 uW (298 s against 1,337 s under CI's load); the wake bench at ss_cold keeps 440.71 ns. Steps of at most 1 ns with the default trtol were faster but moved the shortest delay by 0.23 ns, so trtol stays at 2. The whole CI on a clean clone of commit 673eca0 then took 100.5 CPU-min and 13.2 min wall.
 
 Power-down current with the controls out of place
    The ``sleep`` deck checked that ``pd`` and ``preset`` were high and the clock and ``fast`` low, but only printed the result, so a bench whose controls had not reached power-down would still have reported its supply current as ``idd_pd_na``. The deck now fails the run when a control is out of place.

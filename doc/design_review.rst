@@ -110,7 +110,7 @@ The plan was read before design work by reviewers who had no part in it, and aga
    * - R20
      - The delay row had about 1 ns of room on the schematic, and extraction adds wire to the latch and buffer nodes.
      - high
-     - The StrongARM's inner nodes and buffer outputs are kept short in the layout, and the extracted delay at ss_cold is held against 7.2 ns before other layout work. Wiring alone left it at 9.99 ns, so each amplifier input carries a dummy nMOS on the clock that hands back the pair's channel charge at evaluation (design notes, Kick at evaluation).
+     - The StrongARM's inner nodes and buffer outputs are kept short in the layout, and the extracted delay at ss_cold is held against 7.2 ns before other layout work. Wiring alone left it at 9.99 ns (extracted core, CI on commit ce47795), so each amplifier input carries a dummy nMOS on the clock that hands back the pair's channel charge at evaluation (design notes, Kick at evaluation).
      - ``delay`` row on the extracted core
    * - R21
      - The first cut's CI took 187 CPU-minutes, and the extracted core and the model make every run slower, which a 2-core machine cannot finish in time.
