@@ -118,3 +118,15 @@ CI time with the extracted core
 
 Power-down current with the controls out of place
    The ``sleep`` deck checked that ``pd`` and ``preset`` were high and the clock and ``fast`` low, but only printed the result, so a bench whose controls had not reached power-down would still have reported its supply current as ``idd_pd_na``. The deck now fails the run when a control is out of place.
+
+Model
+-----
+
+Front-end noise of the latched amplifier
+   A .noise of the whole StrongARM with ``clk`` high and both inputs on vmid gave 65 mV of input-referred noise at ss_cold. The operating point is the latch's balanced state, in which the input pair's drains sit 0.8 mV above ground and the pair is in triode, so its gain is nearly gone. The model's front-end deck now holds the pair and tail alone, with the amplifier's sizes, at the bias they have while integrating (drains near vdda through noiseless loads, tail on), which gives 0.42 mV at ss_cold up to 2 GHz (``signoff sim`` of the model bench on commit aa14866's tree).
+
+The opposite output read the held decision
+   The model's nominal macro search checked that ``dn`` stayed low during the up step and ``up`` during the down step from 5 ns before each rising edge, and failed its second run at tt. ``up`` and ``dn`` are held by the tree's output latches until the next rising edge, so the window saw the previous cycle's decision. Both windows now start 5 ns after the edge.
+
+Long tap bars closer than planned
+   The model's planted fault draws the two tap bars around vmid twice as long, which was expected to make the spacing 2/38 of the supply (104 mV at 1.98 V). The ladder's operating point gives 99.7 mV at ff_hot, because each bar's heads keep their length and only the body doubles. The worst threshold is then 119 mV at ff_hot and the bit error rate rounds to 1, so ``ber`` still fails on the fault.
