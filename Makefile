@@ -2,7 +2,7 @@ CORNER ?= tt
 BLOCK ?= strongarm
 PYTHON ?= python3
 
-.PHONY: test link wake stimulus block coupling replica controller signoff clean layout layout-plot window crossings extract-variants
+.PHONY: test link wake stimulus block coupling replica controller signoff clean layout layout-plot window crossings extract-variants datasheet
 
 test: build/requirements.stamp layout
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +69,10 @@ crossings: layout
 # slice_core extracted in Magic's ngspice(hrhc) and ngspice(lrlc) styles, with the trip bench at tt at both supply ends
 extract-variants: layout
 	$(PYTHON) scripts/variants.py --work build/variants
+
+# the datasheet's figures, from the last whole sign-off run, make window and the layout script's plot
+datasheet: build/requirements.stamp
+	$(PYTHON) scripts/datasheet.py --figures doc/figures
 
 clean:
 	rm -rf build

@@ -122,15 +122,25 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - high
      - Every run of a slice or of the macro goes through ``signoff sim``, which supplies the extracted core: the replica and coupling sizing, the trip-window test, the crossings, the window and the extraction variants. The children's block testbenches carry their own loads.
      - ``benches/sizing/``, ``benches/crossings/``, ``benches/variants/`` and ``tests/test_trip_window.py``
+   * - R23
+     - A staircase of 0.5 mV steps costs 240 cycles a sample against about 27 for a bisection, and judges each step after the last one's residual on vmid. A model bench whose cell is ``rx_slice`` does not run, because neither configuration lists it.
+     - high
+     - The model runs the trip bench's own search after a self-set cycle on ten seeded samples a corner, with a window that reaches 150 mV. Its cell list is ``ladder``, ``slice_core`` and ``and_tree``, and each of its decks includes signoff's netlist before any file under ``circuits/``.
+     - ``model`` bench, whose time is in the README; R21's budget
    * - R24
      - Tap bars half as long again would not fail the bit error rate row, and a replica a third smaller would not fail ``slice_step``.
      - medium
      - The layout fault routes the pad to the UP amplifier's input only, which LVS refuses. The model fault draws the two bars around vmid twice as long.
-     - ``pad_one_gate`` fault in ``signoff/rx_slice.toml``; the model fault comes with the model (pending)
+     - ``pad_one_gate`` fault in ``signoff/rx_slice.toml``; ``tap_bars_long`` fault in ``signoff/mikpad_rx.toml``, which fails ``ber``
    * - R25
      - A met3 replica between grounded met2 and met4 grows 11% more than the met5 plate in Magic's high variant, which moves the UP trip by 6 to 9 mV.
      - medium
      - Each replica is a met4 plate over clear field under a grounded met5 lid, which shares the plate's dielectric, trimmed from the extraction to within 1% of half the pad node.
      - ``make replica`` and ``make extract-variants``, recorded in the README
+   * - R26
+     - The window curve would come from a run outside CI and the layout plot from a GDS in ``build/``, so a plotting script that reads whatever lies in ``build/`` can draw a stale file.
+     - medium
+     - Each curve names its input and its run and whether it is from the model, the schematic or the extracted core, and ``make datasheet`` fails on a missing or stale input.
+     - ``make datasheet`` in ``.ci/run`` after both sign-off runs
 
 A second reading of the plan against the specification raised three more cases. The first is R10 and the second is R11 above. The third, rows bound to the extracted slice held in a table that accepts schematics, is R12 and R17.

@@ -1,0 +1,392 @@
+mikpad-rx datasheet
+===================
+
+mikpad-rx is a four-pad capacitive-link receiver hard macro for SKY130 at 1.8 V. A sensor node lying face-to-face on the pad array couples its data edges onto the pad plates. Each pad is precharged to VDD/2 while idle, floats while the sensor edge arrives, and is compared at the rising edge of the 10 MHz sense clock with ladder taps 50 mV above and below VDD/2 by two StrongARM amplifiers. A dynamic wired-AND tree merges the four pads into UP and DN, and the receive controller rx_ctrl turns them into data with a one-bit saturating counter.
+
+The precharge is self-setting. A slice returns its pad to VDD/2 as soon as both of its amplifiers have decided, and releases it after the falling clock edge, so no delayed clock is needed. The amplifiers compare the pad with replica nodes that sample the ladder taps through the same kind of gate on the same precharge pulse, so kickback and charge injection appear on both inputs of each amplifier alike.
+
+The macro consists of rx_macro, the transistor-level part (four slices and the AND tree), and rx_ctrl, a SystemVerilog controller built from sky130_fd_sc_hd cells. The slice core (``slice_core``) is drawn and extracted. The ladder and the AND tree are schematic blocks with estimated wire loads.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vdda``, ``vssa``
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - ``pad[3:0]``
+     - analog
+     - pad plates
+   * - ``clk``
+     - in
+     - 10 MHz sense clock, 50% duty cycle
+   * - ``sleep``
+     - in
+     - power-down request, from the sense-clock domain
+   * - ``rst_n``
+     - in
+     - controller reset, active low
+   * - ``data``
+     - out
+     - received bit, updated on the falling clock edge
+   * - ``valid``
+     - out
+     - ``data`` holds a received bit
+   * - ``ready``
+     - out
+     - wake-up count finished, pads are being evaluated
+   * - ``err``
+     - out
+     - UP and DN in the same cycle, ``data`` held
+   * - ``up``, ``dn``
+     - out
+     - AND-tree outputs, valid from about 2 ns after a rising ``clk`` edge and held by the output latches until the next rising edge
+   * - ``hit_up[3:0]``, ``hit_dn[3:0]``
+     - out
+     - each slice's latched decision, for alignment and test
+
+``pd``, ``fast`` and ``preset`` run from rx_ctrl to the slices inside the macro and are not brought out.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Range
+   * - analog supply ``vdda``
+     - 1.62 to 1.98 V, 1.8 V nominal
+   * - temperature
+     - -40 to 85 C
+   * - sense clock
+     - 10 MHz, 50% duty cycle
+   * - logic inputs
+     - driven by sky130_fd_sc_hd cells (buf_2 or larger) from a digital supply at the level of ``vdda``
+   * - pad step
+     - at least 100 mV at the pad node, arriving in the sensing window (below)
+   * - pad plate
+     - 173 fF to ``vssa`` (48 um square on met5 over a grounded met4 shield)
+
+The specification's corners are tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance). The trip-point and false-edge rows also run each corner at 1.62 V and 1.98 V.
+
+With the plate, the slice's extracted gates and wiring and the 100 mV bench's coupling capacitor of 16.84 fF, the pad node is 269.4 fF at tt (commit e29f925). The replica nodes hold half of it, 134.6 fF each.
+
+The ladder is ratiometric, so the tap spacing follows the supply: 45 mV at 1.62 V and 55 mV at 1.98 V. The trip points lie near 46 mV at 1.62 V and near 58 mV at 1.98 V.
+
+Timing
+------
+
+Times are given from the rising edge of ``clk``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time
+     - Event
+   * - 0 ns
+     - ``clk`` rises, the amplifiers start to integrate, pads and replicas float
+   * - at most 8 ns
+     - ``up`` or ``dn`` valid at the AND-tree output (5.70 ns at ss_cold, extracted core)
+   * - after both decisions
+     - each slice precharges its pad and replicas
+   * - 50 ns
+     - ``clk`` falls, the amplifiers reset, the tree precharges and its output latches hold, rx_ctrl samples ``up`` and ``dn`` and updates ``data``, ``valid`` and ``err``
+   * - 64 to 99 ns
+     - a sensor edge starting in this span is seen at every corner (see Sensing window)
+   * - 100 ns
+     - the next rising edge evaluates the floating pad
+
+An UP sets ``data``, a DN clears it, and a cycle with both sets ``err`` and holds ``data``. ``valid`` is asserted in every cycle once the first UP or DN after ``ready`` has been received.
+
+``sleep`` high stops the receiver at once, without a clock edge. rx_ctrl then asserts ``pd`` and ``preset``, clears ``ready``, ``valid`` and ``data``, the ladders carry no current, each slice's header opens and the tree's outputs are clamped low. The clock may stop at any time during power-down. When ``sleep`` falls, the ladder's fast path runs until the second rising edge (FAST_CYCLES = 2), and ``preset`` is released and ``ready`` rises on the falling edge after two rising edges (WAKE_CYCLES = 2). Because the receiver decodes edges, it cannot know the line's level after a sleep: ``data`` restarts at 0 and ``valid`` stays low until the first UP or DN after ``ready``. With the release 10 ns after a rising edge and the line low, the first valid bit follows about 340 ns after the release. The worst of the four wake-up cases, a sleep taken with the line high, takes 440.7 ns at ss_cold, because the first valid bit then needs a falling and then a rising sensor edge.
+
+Sensing window
+--------------
+
+A pad sees a sensor edge only after its precharge pulse has ended, some nanoseconds after the falling clock edge. The lead below is counted from the start of the sensor's 2 ns ramp to the rising edge that judges it. ``make window`` swept it from 48 to 1 ns in 1 ns steps on one slice without mismatch (commit e29f925, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Leads with every decision right
+     - Worst decision delay in the window
+   * - tt
+     - 41 to 1 ns
+     - 1.20 ns
+   * - ss_cold
+     - 36 to 1 ns
+     - 4.61 ns
+   * - ff_hot
+     - 43 to 1 ns
+     - 0.69 ns
+
+An edge must therefore arrive at least 9, 14 and 7 ns after the falling clock edge at tt, ss_cold and ff_hot. Earlier edges lose the down step that follows an up step.
+
+Specification
+-------------
+
+Every transistor figure comes from the whole CI run on a clean clone of commit 673eca0, simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core is extracted from its layout (Magic, capacitance only) in every run, and the ladder and the AND tree are schematics. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration, which ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 22 12 16
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Run
+     - Netlist and status
+   * - ``link_tt``: 60 LFSR bits recovered, tt
+     - 0 bits
+     - 0 bits
+     - tt
+     - CI, 673eca0
+     - extracted core, met
+   * - ``link``: 60 LFSR bits recovered, every corner
+     - 0 bits
+     - 0 bits
+     - tt, ss_cold, ff_hot
+     - CI, 673eca0
+     - extracted core, met
+   * - ``step_100mv``: +-100 mV pad step detected with its direction
+     - 0 errors
+     - 0 errors
+     - every corner, 10 samples each
+     - CI, 673eca0
+     - extracted core, met
+   * - ``trip_up``: UP trip point above VDD/2, mean +-3 sigma
+     - 25 to 75 mV
+     - 36.2 to 72.5 mV
+     - 72.5 mV at ff_hot, 1.98 V
+     - CI, 673eca0
+     - extracted core, met
+   * - ``trip_dn``: DN trip point below VDD/2, mean +-3 sigma
+     - 25 to 75 mV
+     - 37.8 to 69.6 mV
+     - 69.6 mV at ss_cold, 1.98 V
+     - CI, 673eca0
+     - extracted core, met
+   * - ``false_edges``: false UP or DN over 60 idle cycles
+     - 0 edges
+     - 0 edges
+     - every corner, 1.62 and 1.98 V, 2 samples each
+     - CI, 673eca0
+     - extracted core, met
+   * - ``delay``: sense clock edge to valid UP/DN
+     - at most 8 ns
+     - 5.70 ns
+     - ss_cold
+     - CI, 673eca0
+     - extracted core, met
+   * - ``wake``: power-down release to the first correct bit
+     - at most 500 ns
+     - 440.7 ns
+     - ss_cold, worst of four release cases
+     - CI, 673eca0
+     - extracted core, met
+   * - ``pd_current``: analog supply current in power-down
+     - at most 100 nA
+     - 1.20 nA
+     - ff_hot
+     - CI, 673eca0
+     - extracted core, met
+   * - ``active_power``: analog active power at 10 MHz
+     - at most 140 uW
+     - 128.2 uW
+     - tt
+     - CI, 673eca0
+     - extracted core, met
+   * - ``slice_step``: +-100 mV step on one slice
+     - 0 errors
+     - 0 errors
+     - every corner, 10 samples each
+     - CI, 673eca0
+     - extracted core, met
+   * - ``ber``: log10 of the bit error rate, model
+     - at most -9
+     -
+     -
+     -
+     - pending, no figure from a whole CI run yet
+   * - ``model_agreement``: 50% detection step, model against transistors
+     - at most 10 mV
+     -
+     -
+     -
+     - pending, no figure from a whole CI run yet
+   * - ``ctrl_bench``, ``ctrl_reset``: controller bench and reset test
+     - 0
+     -
+     -
+     -
+     - pending, no figure from a whole CI run yet
+   * - ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``
+     - 0 violations, 0 ns
+     -
+     -
+     -
+     - pending, no figure from a whole CI run yet
+   * - ``step_75mv`` (stretch): +-75 mV step, no mismatch
+     - 0 errors
+     - 0 errors
+     - every corner
+     - CI, 673eca0
+     - extracted core, met
+   * - ``wake_250ns`` (stretch)
+     - at most 250 ns
+     - 440.7 ns
+     - ss_cold
+     - CI, 673eca0
+     - extracted core, missed
+   * - ``ctrl_leakage`` (stretch): controller leakage from the cell library
+     - reported
+     -
+     -
+     -
+     - pending, no figure from a whole CI run yet
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with resistance and capacitance low, ff at 1.98 V and 85 C with both high). The run on commit 1105041 simulated the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Block (testbench)
+     - ss hot
+     - ff cold
+     - ff 1.62 V hot
+     - ss, passives low
+     - ff, passives high
+   * - ladder (``ladder_tb``)
+     - 3 failures
+     - 2 failures
+     - 2 failures
+     - 2 failures
+     - 3 failures
+   * - strongarm (``strongarm_tb``)
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - and_tree (``and_tree_tb``)
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - slice (``slice_step``), extracted
+     - 0 errors
+     - 0 errors
+     - 0 errors
+     - 0 errors
+     - 0 errors
+   * - macro (``step``), extracted, delay
+     - 0 errors, 3.22 ns
+     - 0 errors, 1.18 ns
+     - 0 errors, 2.02 ns
+     - 0 errors, 5.54 ns
+     - 0 errors, 1.25 ns
+
+The ladder's failures are its two open budgets, given under Known limits.
+
+Extraction variants
+-------------------
+
+No corner moves interconnect capacitance, while the kickback cancellation holds only as well as the replica plates track the pad plate. ``make extract-variants`` extracts the core in Magic's ``ngspice(hrhc)`` and ``ngspice(lrlc)`` styles, scales the plate estimate by the same tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt without mismatch at both supplies (commit e29f925, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 25 20 20
+
+   * - Extraction
+     - Supply
+     - Replica ratio, hi and lo
+     - ``trip_up``
+     - ``trip_dn``
+   * - typical
+     - 1.62 V
+     - 1.000, 0.999
+     - 47.6 mV
+     - 48.6 mV
+   * - typical
+     - 1.98 V
+     - 0.999, 1.000
+     - 60.6 mV
+     - 57.8 mV
+   * - high
+     - 1.62 V
+     - 0.995, 0.993
+     - 46.9 mV
+     - 46.9 mV
+   * - high
+     - 1.98 V
+     - 0.994, 0.994
+     - 59.5 mV
+     - 56.6 mV
+   * - low
+     - 1.62 V
+     - 0.987, 0.984
+     - 47.2 mV
+     - 49.5 mV
+   * - low
+     - 1.98 V
+     - 0.985, 0.986
+     - 62.1 mV
+     - 57.5 mV
+
+Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.7 mV.
+
+Known limits
+------------
+
+The ladder misses two of its own budgets, and both stand on the pending list:
+
+- Fast path. 100 ns after the release of ``sleep`` the taps are 1.36 mV from their final value at ss_cold against a budget of 1 mV, and 1.83 and 1.85 mV at ss 1.62 V 85 C and at ff 1.98 V 85 C with high passives. The fast path's turn-off kick leaves all three taps 10.7 to 34 mV from final 150 ns after the release, in common mode, with the spacing within 0.15 mV.
+- vmid residual. The charge that a stepped pad returns leaves vmid 4.5 to 6.9 mV off at the next evaluation against a budget of 2 mV, at every corner and crossing.
+
+Neither moves a row: the wake, trip and link rows are met with both budgets missed.
+
+The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst case is a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge after the two wake-up cycles.
+
+The rows of the model (``ber``, ``model_agreement``), of the controller's self-checking bench and reset test (``ctrl_bench``, ``ctrl_reset``) and of the controller's flow (``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``, ``ctrl_leakage``) have no figure from a whole CI run yet, and are pending.
+
+Figures
+-------
+
+``make datasheet`` draws the figures below from the last whole ``signoff run signoff/mikpad_rx.toml`` (whose run folders lie in ``build/signoff/mikpad_rx/spec/BENCH/POINT/``), from the table that ``make window`` writes and from the layout script's own plot. It fails on any missing, empty or garbled input, and on any input older than the sources it depends on. Each figure names its input, the commit of the tree it was drawn from (marked when the tree had changes), and whether it comes from the extracted core or the schematic.
+
+.. figure:: figures/trip_points.png
+
+   Trip points of the UP and DN amplifiers at each corner and supply: each of the 30 mismatch samples, their mean, and mean +-3 sigma, against the limits of 25 and 75 mV. From the trip bench's logs, extracted core.
+
+.. figure:: figures/window.png
+
+   Detection against the lead of the sensor edge ahead of the judging clock edge at tt, ss_cold and ff_hot, with the leads at which every decision is right shaded, and the slice's decision delay at those leads. From the window table, extracted core.
+
+.. figure:: figures/wake.png
+
+   The first wake-up of the wake bench at tt: ``sleep`` released 10 ns after a rising edge, the first sensor edge after ``ready``, and ``data`` and ``valid`` on the falling edge that carries the first valid bit. From the wake deck's waveforms, extracted core.
+
+.. figure:: figures/link.png
+
+   Two cycles of the link bench at tt: an UP decision sets ``data`` on the next falling edge, and a DN decision clears it. From the link deck's waveforms, extracted core.
+
+.. figure:: figures/slice_core.png
+
+   The drawn slice core, 64 by 102 um, plotted by the layout script from the same drawing as the GDS that every sign-off run extracts.

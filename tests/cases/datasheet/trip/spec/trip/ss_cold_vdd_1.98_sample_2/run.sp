@@ -1,0 +1,2 @@
+* run at ss_cold, 1.98 V, -40 C
+.param vdd=1.98
