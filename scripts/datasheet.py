@@ -32,7 +32,8 @@ TRIP_ROWS = ("trip_up", "trip_dn")
 LINK_WAVES = ("clk", "up", "dn", "data", "valid")
 WAKE_WAVES = ("clk", "sleep", "sensor", "data", "valid")
 TRIP_FOLDER = re.compile(r"(?P<corner>[a-z0-9_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)_sample_(?P<seed>\d+)")
-RUN_TITLE = re.compile(r"\* run at (?P<corner>[a-z0-9_]+), (?P<vdd>\S+) V, (?P<temp>\S+) C\s*$")
+RUN_TITLE = re.compile(r"\* run at (?P<process>[a-z]+), (?P<vdd>\S+) V, (?P<temp>\S+) C"
+                       r"(?:, res (?P<res>[a-z]+), cap (?P<cap>[a-z]+))?\s*$")
 EXTRACTED = re.compile(r"(?m)^\* slice_core, extracted by \S+")
 SIZE_INCHES = (6, 4)
 DPI = 100
@@ -91,8 +92,26 @@ def read_text(path):
         raise DatasheetError(f"cannot read {show(path)}: {error}") from None
 
 
-def run_title(folder):
-    """Corner and supply from the first line of the deck that signoff ran in this folder."""
+def corner_conditions(limits):
+    """{corner: (process, temperature, res, cap)} from the specification's corners; None for typical passives."""
+    try:
+        with open(limits, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {show(limits)}: {error}") from None
+    if not corners:
+        raise DatasheetError(f"{show(limits)} names no corner")
+    return {corner["name"]: (corner["process"], float(corner["temp"]), corner.get("res"), corner.get("cap"))
+            for corner in corners}
+
+
+def run_title(folder, conditions=None):
+    """Corner and supply of the deck that signoff ran in this folder, from its first line.
+
+    signoff writes the process, supply, temperature and any passives there, so the corner
+    is the one of the specification whose conditions these are.
+    """
+    conditions = corner_conditions(os.path.join(ROOT, LIMITS)) if conditions is None else conditions
     deck = os.path.join(folder, "run.sp")
     if not os.path.isfile(deck):
         raise DatasheetError(f"{show(deck)} is missing")
@@ -100,7 +119,11 @@ def run_title(folder):
     match = RUN_TITLE.match(first)
     if not match:
         raise DatasheetError(f"{show(deck)} does not begin with the corner it ran at: {first!r}")
-    return match["corner"], number(match["vdd"], f"{show(deck)}: supply")
+    ran = (match["process"], number(match["temp"], f"{show(deck)}: temperature"), match["res"], match["cap"])
+    found = [name for name, condition in conditions.items() if condition == ran]
+    if len(found) != 1:
+        raise DatasheetError(f"{show(deck)} ran at no single corner of the specification: {first!r}")
+    return found[0], number(match["vdd"], f"{show(deck)}: supply")
 
 
 def netlist_of(folders):

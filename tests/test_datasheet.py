@@ -182,7 +182,7 @@ def test_bad_waves_fail(cases, change):
 
 def test_waves_at_another_corner_fail(cases):
     deck = cases / "wake" / "spec" / "wake" / "tt" / "run.sp"
-    deck.write_text("* run at ss_cold, 1.62 V, -40 C\n")
+    deck.write_text("* run at ss, 1.62 V, -40 C, res high, cap high\n")
     with pytest.raises(DatasheetError, match="ran at ss_cold"):
         read_waves(cases / "wake", "wake", "tt", WAKE_WAVES, NEVER)
 
@@ -227,3 +227,21 @@ def test_newest_source_and_staleness(tmp_path):
     (tmp_path / "build/layout/slice_core.gds").unlink()
     with pytest.raises(DatasheetError, match="no source build/layout/slice_core.gds"):
         newest_source(str(tmp_path))
+
+
+@pytest.mark.parametrize("title, corner, vdd", [
+    ("* run at tt, 1.62 V, 27 C", "tt", 1.62),
+    ("* run at ss, 1.98 V, -40 C, res high, cap high", "ss_cold", 1.98),
+    ("* run at ff, 1.62 V, 85 C, res low, cap low", "ff_hot", 1.62),
+])
+def test_run_title_names_the_corner_that_signoff_wrote(tmp_path, title, corner, vdd):
+    (tmp_path / "run.sp").write_text(title + "\n.end\n")
+    assert run_title(tmp_path) == (corner, vdd)
+
+
+@pytest.mark.parametrize("title", ["* run at ff, 1.98 V, 85 C, res high, cap high", "* run at ss, 1.62 V, 85 C, res high, cap high",
+                                   "* run at ff_hot, 1.98 V, 85 C", "run at tt, 1.8 V, 27 C"])
+def test_run_title_at_no_corner_of_the_specification_fails(tmp_path, title):
+    (tmp_path / "run.sp").write_text(title + "\n.end\n")
+    with pytest.raises(DatasheetError):
+        run_title(tmp_path)
