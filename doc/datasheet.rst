@@ -136,7 +136,7 @@ An edge must therefore arrive at least 9, 14 and 7 ns after the falling clock ed
 Specification
 -------------
 
-Every transistor figure comes from the whole CI run on a clean clone of commit 673eca0, simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core is extracted from its layout (Magic, capacitance only) in every run, and the ladder and the AND tree are schematics. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration, which ended SIGNOFF PASS.
+Every figure comes from the whole CI run on a clean clone of commit 5aadc78. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core is extracted from its layout (Magic, capacitance only) in every run, and the ladder and the AND tree are schematics. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -152,110 +152,188 @@ Every transistor figure comes from the whole CI run on a clean clone of commit 6
      - 0 bits
      - 0 bits
      - tt
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``link``: 60 LFSR bits recovered, every corner
      - 0 bits
      - 0 bits
      - tt, ss_cold, ff_hot
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``step_100mv``: +-100 mV pad step detected with its direction
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``trip_up``: UP trip point above VDD/2, mean +-3 sigma
      - 25 to 75 mV
      - 36.2 to 72.5 mV
      - 72.5 mV at ff_hot, 1.98 V
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``trip_dn``: DN trip point below VDD/2, mean +-3 sigma
      - 25 to 75 mV
      - 37.8 to 69.6 mV
      - 69.6 mV at ss_cold, 1.98 V
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``false_edges``: false UP or DN over 60 idle cycles
      - 0 edges
      - 0 edges
      - every corner, 1.62 and 1.98 V, 2 samples each
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``delay``: sense clock edge to valid UP/DN
      - at most 8 ns
      - 5.70 ns
      - ss_cold
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``wake``: power-down release to the first correct bit
      - at most 500 ns
      - 440.7 ns
      - ss_cold, worst of four release cases
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``pd_current``: analog supply current in power-down
      - at most 100 nA
      - 1.20 nA
      - ff_hot
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``active_power``: analog active power at 10 MHz
      - at most 140 uW
      - 128.2 uW
      - tt
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``slice_step``: +-100 mV step on one slice
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
-   * - ``ber``: log10 of the bit error rate, model
+   * - ``ber``: log10 of the bit error rate at a 100 mV step
      - at most -9
-     -
-     -
-     -
-     - pending, no figure from a whole CI run yet
+     - -3180
+     - ff_hot
+     - CI, 5aadc78
+     - model from runs of the extracted core, met
    * - ``model_agreement``: 50% detection step, model against transistors
      - at most 10 mV
-     -
-     -
-     -
-     - pending, no figure from a whole CI run yet
-   * - ``ctrl_bench``, ``ctrl_reset``: controller bench and reset test
+     - 2.14 mV
+     - tt
+     - CI, 5aadc78
+     - model against the extracted macro, met
+   * - ``ctrl_bench``: controller's self-checking bench
+     - 0 failures
+     - 0 failures
+     - Icarus, 3,233 cycles
+     - CI, 5aadc78
+     - RTL, met
+   * - ``ctrl_reset``: unknown outputs after reset
+     - 0 outputs
+     - 0 outputs
+     - Icarus, 300 power-up cases
+     - CI, 5aadc78
+     - RTL, met
+   * - ``flow_violations``: routing and antenna violations
      - 0
-     -
-     -
-     -
-     - pending, no figure from a whole CI run yet
-   * - ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``
-     - 0 violations, 0 ns
-     -
-     -
-     -
-     - pending, no figure from a whole CI run yet
+     - 0
+     - routed rx_ctrl
+     - CI, 5aadc78
+     - routed layout, met
+   * - ``flow_setup_slack``: worst setup slack, 5% derate
+     - at least 0 ns
+     - 7.53 ns
+     - ss_n40C_1v60
+     - CI, 5aadc78
+     - routed layout, met
+   * - ``flow_hold_slack``: worst hold slack, 5% derate
+     - at least 0 ns
+     - 0.25 ns
+     - ff_n40C_1v95
+     - CI, 5aadc78
+     - routed layout, met
    * - ``step_75mv`` (stretch): +-75 mV step, no mismatch
      - 0 errors
      - 0 errors
      - every corner
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, met
    * - ``wake_250ns`` (stretch)
      - at most 250 ns
      - 440.7 ns
      - ss_cold
-     - CI, 673eca0
+     - CI, 5aadc78
      - extracted core, missed
    * - ``ctrl_leakage`` (stretch): controller leakage from the cell library
      - reported
+     - 750.5 nW
+     - ff_100C_1v95
+     - CI, 5aadc78
+     - routed layout, reported
+
+Bit error rate
+--------------
+
+The bit error rate comes from the model of errors and noise, whose inputs are block runs at each corner: the ladder's tap spacing from an operating point, each amplifier's offset mean and sigma from ten mismatch samples of one slice (the trip bench's search, seeds 1 to 10), and the noise of the pad, the replicas and the StrongARM's input pair from .noise. A cycle with a 100 mV step on every pad is lost when every pad's facing amplifier misses the step at its 3-sigma highest threshold, or when one pad's opposite amplifier fires at its 3-sigma lowest threshold. ngspice's devices are silent in transient and .noise is a small-signal analysis, so the noise is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model, CI on 5aadc78)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tap spacing
+     - 49.70 mV
+     - 44.71 mV
+     - 54.66 mV
+   * - worst threshold, UP and DN
+     - 60.1, 63.9 mV
+     - 48.9, 58.6 mV
+     - 70.9, 65.7 mV
+   * - noise estimate per amplifier
+     - 0.458 mV
+     - 0.455 mV
+     - 0.481 mV
+   * - log10 of the bit error rate
+     - -5418
+     - -7169
+     - -3180
+
+At tt the model's 50% detection step of the four-pad OR is 52.38 mV for UP and 52.97 mV for DN, against 54.52 and 53.60 mV for the nominal transistor macro.
+
+Receive controller
+------------------
+
+rx_ctrl is placed and routed by the stock OpenROAD flow for sky130_fd_sc_hd in a 50 by 50 um die, 69 cells and 552 um2 of a 1,489 um2 core, at a 100 ns clock. It is timed one library at a time with the extracted parasitics and a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (routed layout, CI on 5aadc78)
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+     - ff_100C_1v95
+   * - setup slack
+     - 7.53 ns
+     - 9.06 ns
+     -
+   * - hold slack
+     - 0.81 ns
+     - 0.25 ns
+     -
+   * - leakage
      -
      -
-     -
-     - pending, no figure from a whole CI run yet
+     - 750.5 nW
+
+The flow's constraints assume that ``up`` and ``dn`` are valid 8 ns after a rising edge, that ``sleep`` and ``rst_n`` change within 40 ns after a rising edge, that ``pd``, ``fast`` and ``preset`` settle 30 ns before the next one, and that the host samples ``data``, ``valid``, ``ready`` and ``err`` on the rising edge with 20 ns of the cycle for itself. The wake-up counters leave reset when ``sleep`` falls, so a release within about a nanosecond before a rising edge can miss that edge's count in either counter, which delays the end of ``fast`` or the rise of ``ready`` by one cycle. ``sleep`` is therefore meant to come from a register on the rising edge of the sense clock, as the constraints assume. The controller runs from the digital supply, so its leakage is not part of ``pd_current``.
 
 Crossings
 ---------
@@ -362,9 +440,9 @@ The ladder misses two of its own budgets, and both stand on the pending list:
 
 Neither moves a row: the wake, trip and link rows are met with both budgets missed.
 
-The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst case is a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge after the two wake-up cycles.
+The ladder is a schematic block with its MIM decoupling and estimated wire loads, and only the slice core is drawn and extracted. The ladder's layout stands on the pending list.
 
-The rows of the model (``ber``, ``model_agreement``), of the controller's self-checking bench and reset test (``ctrl_bench``, ``ctrl_reset``) and of the controller's flow (``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``, ``ctrl_leakage``) have no figure from a whole CI run yet, and are pending.
+The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst case is a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge after the two wake-up cycles.
 
 Figures
 -------

@@ -119,6 +119,9 @@ CI time with the extracted core
 Power-down current with the controls out of place
    The ``sleep`` deck checked that ``pd`` and ``preset`` were high and the clock and ``fast`` low, but only printed the result, so a bench whose controls had not reached power-down would still have reported its supply current as ``idd_pd_na``. The deck now fails the run when a control is out of place.
 
+Datasheet inputs at the slow and fast corners
+   ``make datasheet`` stopped in the CI run of commit 5aadc78 at the first trip run of ff_hot, after both sign-off runs had passed. It took the corner from the first line of each run folder's deck and expected the corner's name there, while signoff writes the process, supply, temperature and passives (``* run at ff, 1.62 V, 85 C, res low, cap low``). Its test cases had been written in the expected form, not in signoff's, so every test passed. The reader now finds the specification's corner whose process, temperature and passives these are, and the test cases carry signoff's own lines.
+
 Model
 -----
 

@@ -236,7 +236,8 @@ def main():
         print(f"ref_lo_noise_estimate_uv = {found['ref_lo_noise_uv']:.1f}")
         print(f"front_noise_estimate_uv = {found['front_noise_uv']:.1f}")
         print(f"samples = {len(trips['up'])}")
-        print(f"ber_log10 = {ber:.2f}")
+        # adding zero turns a rate that rounds to one into 0.00, not -0.00
+        print(f"ber_log10 = {round(ber, 2) + 0.0:.2f}")
 
         if env["CORNER"] == NOMINAL_CORNER:
             macro_up, macro_dn, runs = macro_trips(env)

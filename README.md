@@ -27,7 +27,7 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every transistor figure below comes from the whole `.ci/run` on a clean clone of commit 673eca0 on 2026-12-23, simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration, which ended SIGNOFF PASS.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 5aadc78 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -42,18 +42,22 @@ Every transistor figure below comes from the whole `.ci/run` on a clean clone of
 | `pd_current`: analog supply current in power-down | at most 100 nA | 1.20 nA | ff_hot | extracted core | met |
 | `active_power`: analog active power at 10 MHz | at most 140 uW | 128.2 uW | tt | extracted core | met |
 | `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted core | met |
-| `ber`: log10 of the bit error rate, model | at most -9 | | | | pending, the model is not built yet |
-| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | | | | pending, the model is not built yet |
-| `ctrl_bench`, `ctrl_reset`: controller bench and reset test | 0 | | | | pending, not built yet |
-| `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | 0 violations, 0 ns | | | | pending, the flow is not built yet |
+| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -3180 | ff_hot | model, from runs of the extracted core | met |
+| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 2.14 mV | tt | model against the extracted macro | met |
+| `ctrl_bench`: controller's self-checking bench | 0 failures | 0 failures | Icarus, 3,233 cycles | RTL | met |
+| `ctrl_reset`: unknown outputs after reset | 0 outputs | 0 outputs | Icarus, 300 power-up cases | RTL | met |
+| `flow_violations`: routing and antenna violations | 0 | 0 | routed rx_ctrl | routed layout | met |
+| `flow_setup_slack`: worst setup slack, 5% derate | at least 0 ns | 7.53 ns | ss_n40C_1v60 | routed layout, extracted RC | met |
+| `flow_hold_slack`: worst hold slack, 5% derate | at least 0 ns | 0.25 ns | ff_n40C_1v95 | routed layout, extracted RC | met |
 | `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted core | met |
 | `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted core | missed |
+| `ctrl_leakage` (stretch): controller leakage | reported | 750.5 nW | ff_100C_1v95 | routed layout | reported |
 
 The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge.
 
 The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brings it to 5.70 ns at the cost of 6 uW and 1.2 mV on the highest UP trip point. The four attempts are in the design notes.
 
-Rows on the pending list (`signoff/pending`) are not yet met or not yet built, and a release refuses them. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
+The pending list (`signoff/pending`) holds what is not yet met or not yet built, each with its reason, and a release refuses it: the ladder's layout, its two open budgets (fast path and vmid residual, under Sensing window and crossings) and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
 ## Ports
 
@@ -77,7 +81,7 @@ The receiver is rx_macro, the transistor-level part, with rx_ctrl beside it.
 
 ## Getting started
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3 with the packages in `requirements.txt` (installed by `make`, KLayout's Python module among them), and `signoff`, the sign-off tool that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic and netgen, OpenROAD-flow-scripts in `$FLOW_HOME` (with OpenROAD, Yosys and KLayout), the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3 with the packages in `requirements.txt` (installed by `make`: NumPy, SciPy, pytest, KLayout's Python module, Matplotlib and Pillow), and `signoff`, the sign-off tool that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
 
 On a fresh machine these two commands do all the set-up:
 
@@ -86,7 +90,7 @@ On a fresh machine these two commands do all the set-up:
 | `make link` | draws the slice core, builds the controller for d_cosim and runs the main job: the whole macro, with its slices extracted from the layout, and rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
 | `make test` | installs the Python packages, draws the slice core and runs the tests that CI runs (`pytest`) |
 
-`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, and `make signoff` both sign-off runs. `make layout` writes the core's GDS to `build/layout/`, and `make layout-plot` redraws `doc/slice_core.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted core, because the core's schematic holds no replica or wire capacitance. `.ci/run` draws the core, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/` and prints the pending list.
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, and `make signoff` both sign-off runs. `make layout` writes the core's GDS to `build/layout/`, and `make layout-plot` redraws `doc/slice_core.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted core, because the core's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` draws the core, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, runs `make window` and `make datasheet`, and prints the pending list.
 
 ## Layout
 
@@ -118,7 +122,7 @@ Every trip point stays within 25 to 75 mV, and the variants move them by at most
 
 ## Sensing window and crossings
 
-A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-23 on commit e29f925 simulated the extracted core without mismatch (144 runs, 12.4 CPU-min).
+A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-23 on commit e29f925 simulated the extracted core without mismatch (144 runs, 12.4 CPU-min), and the `make window` of the CI run named under Results gave the same table to the nanosecond and the same delays to 0.1 ns.
 
 | Corner | Leads with every decision right | Worst decision delay in the window |
 |---|---|---|
@@ -140,21 +144,64 @@ An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earl
 
 The ladder misses its two open budgets at every crossing: the vmid residual is 4.5 to 5.4 mV against 2 mV, and the taps are 10.7 to 30.9 mV from final 150 ns after the release against 1 mV. At ss hot and at ff with high passives the taps are also 1.83 and 1.85 mV from final 100 ns after the release. Both budgets stay on the pending list with these figures. The AND tree's clock rail sagged under its limit at four crossings once the dummies loaded the clock, and passes everywhere with twice the decoupling (design notes). Before the dummies the macro's delay at ss with low passives was 9.56 ns (commit f91dba8), and an earlier run on the schematic gave macro delays of 1.09 to 6.29 ns.
 
+## Model of errors and noise
+
+The bit error rate cannot be simulated, so it comes from a model whose parameters are block runs at the same corner. `mikpad/model.py` holds its equations, and the `model` bench (`scripts/model.py`) is a command bench that signoff runs at tt, ss_cold and ff_hot on its cells ladder, slice_core (extracted) and and_tree. At each corner it runs, in its own folder:
+
+- an operating point of the ladder for the tap spacing (`benches/model/ladder_op.sp`);
+- ten mismatch samples of one slice, each the trip bench's own search after a self-set cycle, with the window widened to 150 mV so that a trip beyond the step is a figure and not a failed run. Mismatch is off in signoff's header for a row without samples, so each sample runs under a copy of the header with the kit's mismatch switch on and its seed set to 1 to 10;
+- .noise of the pad and both replica nodes held on their taps by the precharge gates (the noise sampled when `pre` falls), and of the StrongARM's input pair and tail at their evaluation bias up to 2 GHz (`benches/model/pad_noise.sp`, `front_noise.sp`);
+- at tt only, a bisection of the nominal macro's step with all four pads stepped together (`benches/model/macro_step.sp`).
+
+Each amplifier's threshold is the spacing plus its offset, and the 3-sigma worst thresholds are the offset mean plus and minus three sigma of the ten samples. A cycle with a 100 mV step on every pad is lost when every pad's facing amplifier misses the step at its highest threshold, or when one pad's opposite amplifier fires at its lowest. The bit error rate is the worse of an up and a down step, computed in the log domain because the rates lie far below what a double can hold. ngspice's devices are silent in transient and .noise is a small-signal analysis, so the noise is an estimate, printed as one. The run of CI named under Results gave:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tap spacing | 49.70 mV | 44.71 mV | 54.66 mV |
+| UP offset, mean and sigma | 3.14, 2.41 mV | -1.99, 2.05 mV | 7.45, 2.94 mV |
+| DN offset, mean and sigma | 3.73, 3.48 mV | 3.99, 3.32 mV | 0.71, 3.46 mV |
+| worst threshold, UP and DN | 60.1, 63.9 mV | 48.9, 58.6 mV | 70.9, 65.7 mV |
+| noise estimate per amplifier | 0.458 mV | 0.455 mV | 0.481 mV |
+| of which pad, replica, front end | 126, 170, 406 uV | 109, 145, 417 uV | 138, 186, 422 uV |
+| `ber_log10` | -5418 | -7169 | -3180 |
+
+At tt the model's 50% step of the four-pad OR is 52.38 mV for UP and 52.97 mV for DN, and the nominal macro's bisection gives 54.52 and 53.60 mV, so `step50_error_mv` is 2.14 mV. The planted fault `tap_bars_long` draws the two tap bars around vmid twice as long, which takes the spacing to 99.7 mV at ff_hot. Its worst threshold then lies beyond the 100 mV step and `ber` rounds to 0 at tt and ff_hot, so the fault is caught in CI.
+
+## Receive controller
+
+rx_ctrl has two Icarus benches, run by the `ctrl` command bench (`scripts/ctrl.py`), and goes through the stock OpenROAD flow by the `flow` command bench (`scripts/flow.py`). Neither depends on a process corner.
+
+The self-checking bench (`rtl/tb/rx_ctrl_tb.sv`) drives rx_ctrl from a behavioural model of the macro (`rtl/tb/rx_macro_model.sv`), in which each pad's step against its own threshold gives UP and DN at the rising edge. It runs the 60 LFSR bits, 127 PRBS7 bits, UP and DN together, steps at and under the thresholds, sleeps with the clock running and stopped, releases at every phase of the clock, and resets at every phase, and its scoreboard compares every output with its own reference after each edge. The reset test (`rtl/tb/rx_ctrl_reset_tb.sv`) powers up in 300 orders of `rst_n`, `sleep` and the clock, and counts any output that is unknown or floating after reset. In the CI run the bench checked 3,233 cycles with 0 failures, the shortest `fast` window was 100.2 ns, and the reset test gave 0 unknowns. The planted fault `valid_on_ready` raises `valid` with `ready` alone and gives 515 failures. A copy of rx_ctrl with a synchronous clear gives unknown outputs in the reset test's own pytest case.
+
+The flow (`flow/config.mk`, `flow/constraint.sdc`) places and routes rx_ctrl on sky130_fd_sc_hd in a 50 by 50 um die at a 100 ns clock and repairs at the slow and fast libraries. The bench then times the routed design in OpenROAD one library at a time, with the flow's extracted parasitics and a 5% derate early and late. The library has no 1.62 V or 1.98 V view, so the slow corner is ss_n40C_1v60 and the fast one ff_n40C_1v95. The leakage comes from ff_100C_1v95, the hottest view. In the CI run the design held 69 cells (35 after synthesis), 552 um2 of a 1,489 um2 core:
+
+| Figure | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|
+| setup slack | 7.53 ns | 9.06 ns | |
+| hold slack | 0.81 ns | 0.25 ns | |
+| routing and antenna violations | 0 | 0 | |
+| leakage | | | 750.5 nW |
+
+The worst setup path is `rst_n`'s recovery at the falling-edge flop of `valid`, which its 40 ns input budget sets, and the worst hold path is `data`'s own feedback at the fast library. The controller runs from the digital supply, so its leakage is outside `pd_current`. The flow's own `make lvs` fails as installed and is not used.
+
 ## Benches and CPU time
 
 Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. Every transient runs with ngspice's trtol at 2 and steps of at most 1 ns, which keeps the figures within 0.02 ns and 0.03 mV of finer steps (design notes). The times below are the wall time of one run at ss_cold in the CI run named under Results, on the extracted core, with eight runs sharing the cores, read from the run folders' file times.
 
 | Bench | Circuit | Runs in CI | Wall time of one run at ss_cold in CI |
 |---|---|---|---|
-| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 5 to 7.5 s |
-| `idle` | rx_macro, 60 idle cycles | 12 | 185 to 224 s |
-| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 38 to 52 s |
-| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 275 s |
-| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 187 s |
-| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 11 s, at ff_hot, its only corner |
-| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 3 s |
+| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 4 to 5 s |
+| `idle` | rx_macro, 60 idle cycles | 12 | 128 to 154 s |
+| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 28 to 36 s |
+| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 230 s |
+| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 145 s |
+| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 6 s, at ff_hot, its only corner |
+| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 2 to 3 s |
+| `model` | ladder operating point, ten slice searches, three .noise runs, and at tt the macro's search | 3 (+3 for the planted fault) | 51 s (96 s at tt with the macro's search) |
+| `ctrl` | rx_ctrl in Icarus, the self-checking bench and the reset test | 1 (+1 for the planted fault) | 3 s, no corner |
+| `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 54 s, no corner (60 CPU-s on two cores) |
 
-The whole `.ci/run` on a clean clone of commit 673eca0 with an empty HOME took 13.2 min wall and 100.5 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs. It passed 146 tests and ended SIGNOFF OPEN on `mikpad_rx` (every failing row pending) and SIGNOFF PASS on `rx_slice`. The CI run of commit ce47795, before the shorter time steps, took 47.6 min wall and 274 CPU-min.
+The whole `.ci/run` on a clean clone of commit 5aadc78 with an empty HOME took 18.7 min wall and 102.1 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs, with the model, the controller's benches and flow, three planted faults on `mikpad_rx`, `make window` and `make datasheet`. It passed 257 tests and ended SIGNOFF PASS on both configurations, and then failed in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
 
 ## Repository
 
@@ -162,10 +209,11 @@ The whole `.ci/run` on a clean clone of commit 673eca0 with an empty HOME took 1
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: ladder, precharge, strongarm, sr_latch, slice_core, rx_slice, and_tree, rx_macro |
 | `layout/` | the klayout.db script that draws slice_core, with its sub-cells and drawing helpers |
-| `rtl/` | rx_ctrl.sv, the receive controller |
-| `benches/` | specification benches, block testbenches, the generated stimulus and coupling files, and the configurations of the sizing, crossings and variants runs |
-| `mikpad/` | Python measurements (LFSR, bit and wake figures, waveform reader) and the stimulus generator |
-| `scripts/` | command-line entries for the stimulus, the coupling sizing, block corners, the window, the crossings and the extraction variants |
+| `rtl/` | rx_ctrl.sv, the receive controller, and in `rtl/tb/` its self-checking bench, the behavioural macro and the reset test |
+| `flow/` | the OpenROAD flow's configuration, constraints and hooks for rx_ctrl, and the timing script |
+| `benches/` | specification benches, the model's decks in `benches/model/`, block testbenches, the generated stimulus and coupling files, and the configurations of the sizing, crossings and variants runs |
+| `mikpad/` | Python measurements (LFSR, bit and wake figures, waveform reader), the model's equations and the stimulus generator |
+| `scripts/` | command-line entries for the stimulus, the coupling sizing, block corners, the window, the crossings, the extraction variants, the model, controller and flow benches, and the datasheet's curves |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | design review, design notes and the layout plot |
+| `doc/` | datasheet, design review, design notes, the layout plot and the datasheet's curves in `doc/figures/` |
