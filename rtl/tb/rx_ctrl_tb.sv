@@ -60,13 +60,7 @@ module rx_ctrl_tb;
         .clk(clk), .pd(pd), .fast(fast), .preset(preset), .step_mv(step_mv), .up(up), .dn(dn)
     );
 
-    real up_mv [4];
-    real dn_mv [4];
-    initial begin
-        up_mv = '{UP_MV_0, UP_MV_1, UP_MV_2, UP_MV_3};
-        dn_mv = '{DN_MV_0, DN_MV_1, DN_MV_2, DN_MV_3};
-    end
-
+    // steps are chosen against the model's own thresholds
     // sense clock, parked low at a period's end or high when stop_high asks
     logic clock_on = 1'b0;
     logic stop_high = 1'b0;
@@ -149,8 +143,8 @@ module rx_ctrl_tb;
                     up_pad = pick(4);
                     for (int pad = 0; pad < 4; pad++) begin
                         if (pad == up_pad || pick(2) == 1) begin
-                            if (step_class == UP) step_mv[pad] = uniform(up_mv[pad] + 0.5, 150.0);
-                            else step_mv[pad] = -uniform(dn_mv[pad] + 0.5, 150.0);
+                            if (step_class == UP) step_mv[pad] = uniform(macro.up_mv[pad] + 0.5, 150.0);
+                            else step_mv[pad] = -uniform(macro.dn_mv[pad] + 0.5, 150.0);
                         end
                     end
                 end
@@ -158,17 +152,17 @@ module rx_ctrl_tb;
             BOTH: begin
                 up_pad = pick(4);
                 down_pad = (up_pad + 1 + pick(3)) % 4;
-                step_mv[up_pad] = uniform(up_mv[up_pad] + 0.5, 150.0);
-                step_mv[down_pad] = -uniform(dn_mv[down_pad] + 0.5, 150.0);
+                step_mv[up_pad] = uniform(macro.up_mv[up_pad] + 0.5, 150.0);
+                step_mv[down_pad] = -uniform(macro.dn_mv[down_pad] + 0.5, 150.0);
             end
             UNDER: begin
                 // exactly at or just inside each threshold
                 for (int pad = 0; pad < 4; pad++) begin
                     case (pick(4))
-                        0: step_mv[pad] = up_mv[pad];
-                        1: step_mv[pad] = -dn_mv[pad];
-                        2: step_mv[pad] = up_mv[pad] - 0.5;
-                        default: step_mv[pad] = -dn_mv[pad] + 0.5;
+                        0: step_mv[pad] = macro.up_mv[pad];
+                        1: step_mv[pad] = -macro.dn_mv[pad];
+                        2: step_mv[pad] = macro.up_mv[pad] - 0.5;
+                        default: step_mv[pad] = -macro.dn_mv[pad] + 0.5;
                     endcase
                 end
             end
