@@ -136,7 +136,7 @@ An edge must therefore arrive at least 9, 14 and 7 ns after the falling clock ed
 Specification
 -------------
 
-Every figure comes from the whole CI run on a clean clone of commit 5aadc78. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core is extracted from its layout (Magic, capacitance only) in every run, and the ladder and the AND tree are schematics. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS.
+Every figure comes from the whole CI run on a clean clone of commit 826b7a6. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core is extracted from its layout (Magic, capacitance only) in every run, and the ladder and the AND tree are schematics. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -152,127 +152,127 @@ Every figure comes from the whole CI run on a clean clone of commit 5aadc78. The
      - 0 bits
      - 0 bits
      - tt
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``link``: 60 LFSR bits recovered, every corner
      - 0 bits
      - 0 bits
      - tt, ss_cold, ff_hot
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``step_100mv``: +-100 mV pad step detected with its direction
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``trip_up``: UP trip point above VDD/2, mean +-3 sigma
      - 25 to 75 mV
      - 36.2 to 72.5 mV
      - 72.5 mV at ff_hot, 1.98 V
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``trip_dn``: DN trip point below VDD/2, mean +-3 sigma
      - 25 to 75 mV
      - 37.8 to 69.6 mV
      - 69.6 mV at ss_cold, 1.98 V
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``false_edges``: false UP or DN over 60 idle cycles
      - 0 edges
      - 0 edges
      - every corner, 1.62 and 1.98 V, 2 samples each
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``delay``: sense clock edge to valid UP/DN
      - at most 8 ns
      - 5.70 ns
      - ss_cold
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``wake``: power-down release to the first correct bit
      - at most 500 ns
      - 440.7 ns
      - ss_cold, worst of four release cases
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``pd_current``: analog supply current in power-down
      - at most 100 nA
      - 1.20 nA
      - ff_hot
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``active_power``: analog active power at 10 MHz
      - at most 140 uW
      - 128.2 uW
      - tt
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``slice_step``: +-100 mV step on one slice
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``ber``: log10 of the bit error rate at a 100 mV step
      - at most -9
      - -3180
      - ff_hot
-     - CI, 5aadc78
+     - CI, 826b7a6
      - model from runs of the extracted core, met
    * - ``model_agreement``: 50% detection step, model against transistors
      - at most 10 mV
      - 2.14 mV
      - tt
-     - CI, 5aadc78
+     - CI, 826b7a6
      - model against the extracted macro, met
    * - ``ctrl_bench``: controller's self-checking bench
      - 0 failures
      - 0 failures
      - Icarus, 3,233 cycles
-     - CI, 5aadc78
+     - CI, 826b7a6
      - RTL, met
    * - ``ctrl_reset``: unknown outputs after reset
      - 0 outputs
      - 0 outputs
      - Icarus, 300 power-up cases
-     - CI, 5aadc78
+     - CI, 826b7a6
      - RTL, met
    * - ``flow_violations``: routing and antenna violations
      - 0
      - 0
      - routed rx_ctrl
-     - CI, 5aadc78
+     - CI, 826b7a6
      - routed layout, met
    * - ``flow_setup_slack``: worst setup slack, 5% derate
      - at least 0 ns
      - 7.53 ns
      - ss_n40C_1v60
-     - CI, 5aadc78
+     - CI, 826b7a6
      - routed layout, met
    * - ``flow_hold_slack``: worst hold slack, 5% derate
      - at least 0 ns
      - 0.25 ns
      - ff_n40C_1v95
-     - CI, 5aadc78
+     - CI, 826b7a6
      - routed layout, met
    * - ``step_75mv`` (stretch): +-75 mV step, no mismatch
      - 0 errors
      - 0 errors
      - every corner
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, met
    * - ``wake_250ns`` (stretch)
      - at most 250 ns
      - 440.7 ns
      - ss_cold
-     - CI, 5aadc78
+     - CI, 826b7a6
      - extracted core, missed
    * - ``ctrl_leakage`` (stretch): controller leakage from the cell library
      - reported
      - 750.5 nW
      - ff_100C_1v95
-     - CI, 5aadc78
+     - CI, 826b7a6
      - routed layout, reported
 
 Bit error rate
@@ -284,7 +284,7 @@ The bit error rate comes from the model of errors and noise, whose inputs are bl
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (model, CI on 5aadc78)
+   * - Figure (model, CI on 826b7a6)
      - tt
      - ss_cold
      - ff_hot
@@ -316,7 +316,7 @@ rx_ctrl is placed and routed by the stock OpenROAD flow for sky130_fd_sc_hd in a
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (routed layout, CI on 5aadc78)
+   * - Figure (routed layout, CI on 826b7a6)
      - ss_n40C_1v60
      - ff_n40C_1v95
      - ff_100C_1v95
@@ -447,7 +447,7 @@ The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst c
 Figures
 -------
 
-``make datasheet`` draws the figures below from the last whole ``signoff run signoff/mikpad_rx.toml`` (whose run folders lie in ``build/signoff/mikpad_rx/spec/BENCH/POINT/``), from the table that ``make window`` writes and from the layout script's own plot. It fails on any missing, empty or garbled input, and on any input older than the sources it depends on. Each figure names its input, the commit of the tree it was drawn from (marked when the tree had changes), and whether it comes from the extracted core or the schematic.
+The figures below were drawn by that CI run. ``make datasheet`` draws them from the last whole ``signoff run signoff/mikpad_rx.toml`` (whose run folders lie in ``build/signoff/mikpad_rx/spec/BENCH/POINT/``), from the table that ``make window`` writes and from the layout script's own plot. It fails on any missing, empty or garbled input, and on any input older than the sources it depends on. Each figure names its input, the commit of the tree it was drawn from (marked when the tree had changes), and whether it comes from the extracted core or the schematic.
 
 .. figure:: figures/trip_points.png
 

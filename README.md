@@ -27,7 +27,7 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 5aadc78 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 826b7a6 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -191,17 +191,17 @@ Each bench is a plain ngspice deck in `benches/` that prints the figure names of
 | Bench | Circuit | Runs in CI | Wall time of one run at ss_cold in CI |
 |---|---|---|---|
 | `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 4 to 5 s |
-| `idle` | rx_macro, 60 idle cycles | 12 | 128 to 154 s |
-| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 28 to 36 s |
-| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 230 s |
-| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 145 s |
+| `idle` | rx_macro, 60 idle cycles | 12 | 139 to 168 s |
+| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 28 to 37 s |
+| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 208 s |
+| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 141 s |
 | `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 6 s, at ff_hot, its only corner |
-| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 2 to 3 s |
-| `model` | ladder operating point, ten slice searches, three .noise runs, and at tt the macro's search | 3 (+3 for the planted fault) | 51 s (96 s at tt with the macro's search) |
+| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 3 s |
+| `model` | ladder operating point, ten slice searches, three .noise runs, and at tt the macro's search | 3 (+3 for the planted fault) | 52 s (95 s at tt with the macro's search) |
 | `ctrl` | rx_ctrl in Icarus, the self-checking bench and the reset test | 1 (+1 for the planted fault) | 3 s, no corner |
-| `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 54 s, no corner (60 CPU-s on two cores) |
+| `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 58 s, no corner (64 CPU-s on two cores) |
 
-The whole `.ci/run` on a clean clone of commit 5aadc78 with an empty HOME took 18.7 min wall and 102.1 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs, with the model, the controller's benches and flow, three planted faults on `mikpad_rx`, `make window` and `make datasheet`. It passed 257 tests and ended SIGNOFF PASS on both configurations, and then failed in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
+The whole `.ci/run` on a clean clone of commit 826b7a6 with an empty HOME took 19.3 min wall and 104.3 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs, with the model, the controller's benches and flow, three planted faults on `mikpad_rx`, `make window` and `make datasheet`. It passed 264 tests, ended SIGNOFF PASS on both configurations and drew the figures in `doc/figures/`. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
 
 ## Repository
 
