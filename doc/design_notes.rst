@@ -132,4 +132,4 @@ The opposite output read the held decision
    The model's nominal macro search checked that ``dn`` stayed low during the up step and ``up`` during the down step from 5 ns before each rising edge, and failed its second run at tt. ``up`` and ``dn`` are held by the tree's output latches until the next rising edge, so the window saw the previous cycle's decision. Both windows now start 5 ns after the edge.
 
 Long tap bars closer than planned
-   The model's planted fault draws the two tap bars around vmid twice as long, which was expected to make the spacing 2/38 of the supply (104 mV at 1.98 V). The ladder's operating point gives 99.7 mV at ff_hot, because each bar's heads keep their length and only the body doubles. The worst threshold is then 119 mV at ff_hot and the bit error rate rounds to 1, so ``ber`` still fails on the fault.
+   The model's planted fault draws the two tap bars around vmid twice as long, which was expected to make the spacing 2/38 of the supply (104 mV at 1.98 V). The ladder's operating point gives 99.7 mV at ff_hot (``signoff sim`` of the model bench on a copy of commit aa14866's tree with the fault applied), because each bar's heads keep their length and only the body doubles. The worst threshold is then 119 mV at ff_hot and the bit error rate rounds to 1, so ``ber`` still fails on the fault, as it did at tt and ff_hot in the CI run of commit 826b7a6.
