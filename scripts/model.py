@@ -15,6 +15,7 @@ from mikpad.figures import printed  # noqa: E402
 # under a copy of the header with the kit's mismatch switch on and its own seed, 1 to 10,
 # the seeds that signoff gives its first ten samples of a row.
 SEEDS = range(1, 11)
+WINDOW_FLOOR_MV = 20
 WINDOW_CEILING_MV = 150
 SENSOR_V_PER_MV = 1.6 / 100
 SEARCH_RUNS = 16
@@ -118,8 +119,7 @@ MACRO_NAMES = ("up_level", "dn_level", "up_quiet", "dn_quiet",
                "step_up_min_mv", "step_up_max_mv", "step_dn_min_mv", "step_dn_max_mv")
 
 
-def macro_step(env, run, up_mv, dn_mv):
-    body = read(os.path.join(ROOT, "benches/model/macro_step.sp"))
+def macro_step(env, body, run, up_mv, dn_mv):
     params = f".param amp_up={up_mv * SENSOR_V_PER_MV:.6f} amp_dn={dn_mv * SENSOR_V_PER_MV:.6f}\n"
     text = deck("model macro step", env["HEADER"], env["NETLIST"], body, params=params)
     found = figures(simulate(env["DIR"], f"macro_step{run}", text), MACRO_NAMES)
@@ -133,7 +133,7 @@ class Search:
 
     def __init__(self, name, centre_mv):
         self.name = name
-        self.low = max(20.0, centre_mv - 15)
+        self.low = max(float(WINDOW_FLOOR_MV), centre_mv - 15)
         self.high = min(float(WINDOW_CEILING_MV), centre_mv + 15)
         self.missed_mv = None
         self.detected_mv = None
@@ -153,13 +153,13 @@ class Search:
         if fired:
             self.high, self.high_tested, self.detected_mv = swing_mv, True, step_mv
             if swing_mv <= self.low:
-                self.low, self.low_tested = 20.0, False
+                self.low, self.low_tested = float(WINDOW_FLOOR_MV), False
         else:
             self.low, self.low_tested, self.missed_mv = swing_mv, True, step_mv
             if swing_mv >= self.high:
                 self.high, self.high_tested = float(WINDOW_CEILING_MV), False
-        if (fired and swing_mv <= 20.0) or (not fired and swing_mv >= WINDOW_CEILING_MV):
-            raise RunError(f"the macro's {self.name} step lies outside 20 to {WINDOW_CEILING_MV} mV")
+        if (fired and swing_mv <= WINDOW_FLOOR_MV) or (not fired and swing_mv >= WINDOW_CEILING_MV):
+            raise RunError(f"the macro's {self.name} step lies outside {WINDOW_FLOOR_MV} to {WINDOW_CEILING_MV} mV")
 
     def result(self):
         if self.missed_mv is None or self.detected_mv is None:
@@ -190,9 +190,10 @@ def search_steps(centre_mv, judge):
 def macro_trips(env):
     """The nominal macro's up and dn steps, all four pads stepped together."""
     vdd = float(env["VDD"])
+    body = read(os.path.join(ROOT, "benches/model/macro_step.sp"))
 
     def judge(run, up_mv, dn_mv):
-        found = macro_step(env, run, up_mv, dn_mv)
+        found = macro_step(env, body, run, up_mv, dn_mv)
         return (found["up_level"] > vdd / 2, (found["step_up_min_mv"] + found["step_up_max_mv"]) / 2,
                 found["dn_level"] > vdd / 2, (found["step_dn_min_mv"] + found["step_dn_max_mv"]) / 2)
 
