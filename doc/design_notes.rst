@@ -107,6 +107,12 @@ Two edges for one
 Slow ``pd``
    ``pd`` rose 3.5 ns after ``sleep`` with a buf_4 driving about 2 pF. The controller's ``pd`` now leaves through a buf_8.
 
+Derate in one command
+   The flow bench's timing script stopped on ``set_timing_derate -early 0.95 -late 1.05`` with STA-0110 (only one of -early and -late can be specified, OpenROAD 26Q2, tried again here on the fast library alone). The script gives the early and the late derate in two commands.
+
+Leakage at the cold fast library
+   The flow bench first took the controller's leakage from ff_n40C_1v95, the library that its hold timing uses, and printed 0.49 nW. The same routed design leaks 750.5 nW in ff_100C_1v95, so the cold view understates it by about a thousand times at the top of the 85 C range. The leakage now comes from ff_100C_1v95 (``signoff sim`` of the flow bench, before and after the change).
+
 Testbenches
 -----------
 
