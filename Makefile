@@ -1,14 +1,22 @@
 CORNER ?= tt
 BLOCK ?= strongarm
-PYTHON ?= python3
 
-.PHONY: test link wake stimulus block coupling replica controller signoff clean layout layout-plot window crossings extract-variants datasheet
+# the packages live in a virtual environment, because a system Python may refuse pip;
+# its bin/ goes first on PATH so that signoff's post-processing, command benches and fault
+# builds run in it too
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
-test: build/requirements.stamp layout
+.PHONY: venv test link wake stimulus block coupling replica controller signoff clean layout layout-plot window crossings extract-variants datasheet
+
+test: venv layout
 	$(PYTHON) -m pytest -q tests
 
-build/requirements.stamp: requirements.txt
-	mkdir -p build
+venv: $(VENV)/requirements.stamp
+
+$(VENV)/requirements.stamp: requirements.txt
+	test -x $(PYTHON) || env PATH="$(subst $(VENV)/bin:,,$(PATH))" python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -42,19 +50,19 @@ replica: layout
 # the drawn slice core, written under build/; the committed plot is made by layout-plot
 layout: build/layout/slice_core.gds
 
-build/layout/slice_core.gds: layout/*.py build/requirements.stamp
+build/layout/slice_core.gds: layout/*.py | $(VENV)/requirements.stamp
 	$(PYTHON) layout/slice_core.py $@
 
 layout-plot:
 	$(PYTHON) layout/slice_core.py build/layout/slice_core.gds --png doc/slice_core.png
 
-link: controller layout stimulus build/requirements.stamp
+link: controller layout stimulus venv
 	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)
 
-wake: controller layout stimulus build/requirements.stamp
+wake: controller layout stimulus venv
 	signoff sim signoff/mikpad_rx.toml wake --corner $(CORNER)
 
-signoff: controller layout stimulus build/requirements.stamp
+signoff: controller layout stimulus venv
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
 
@@ -71,7 +79,7 @@ extract-variants: layout
 	$(PYTHON) scripts/variants.py --work build/variants
 
 # the datasheet's figures, from the last whole sign-off run, make window and the layout script's plot
-datasheet: build/requirements.stamp
+datasheet: venv
 	$(PYTHON) scripts/datasheet.py --figures doc/figures
 
 clean:
