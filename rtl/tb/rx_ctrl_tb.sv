@@ -127,7 +127,7 @@ module rx_ctrl_tb;
     logic pattern_bit = 1'b0;
     logic checked_bit = 1'b0;
 
-    initial step_mv = '{0.0, 0.0, 0.0, 0.0};
+    initial for (int pad = 0; pad < 4; pad++) step_mv[pad] = 0.0;
 
     task automatic apply_class(input int step_class, input bit full);
         int up_pad, down_pad;

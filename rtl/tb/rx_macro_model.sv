@@ -23,8 +23,14 @@ module rx_macro_model #(
     real up_mv [4];
     real dn_mv [4];
     initial begin
-        up_mv = '{UP_MV_0, UP_MV_1, UP_MV_2, UP_MV_3};
-        dn_mv = '{DN_MV_0, DN_MV_1, DN_MV_2, DN_MV_3};
+        up_mv[0] = UP_MV_0;
+        up_mv[1] = UP_MV_1;
+        up_mv[2] = UP_MV_2;
+        up_mv[3] = UP_MV_3;
+        dn_mv[0] = DN_MV_0;
+        dn_mv[1] = DN_MV_1;
+        dn_mv[2] = DN_MV_2;
+        dn_mv[3] = DN_MV_3;
     end
 
     logic up_decision = 1'b0;
