@@ -1,8 +1,8 @@
 .subckt ladder vdda vssa pd fast vhi vmid vlo
 
 * power-down switch and foot
-xpd top pd vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.9 kOhm at ss_cold. l=0.25 because l=0.15 leaks 57 nA/um at ff_hot
-xfoot foot vdda vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ always on, mirrors the switch resistance so vmid stays within 1 mV of vdda/2
+xpd top pd vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=1.12 as=2.28 pd=8.56 ps=17.14 $ 0.9 kOhm at ss_cold. l=0.25 because l=0.15 leaks 57 nA/um at ff_hot
+xfoot foot vdda vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.3135 as=0.3135 pd=2.77 ps=2.77 $ always on, mirrors the switch resistance so vmid stays within 1 mV of vdda/2
 
 * string
 * 36 equal bars of 6.25 kOhm (19 squares with the head) in 17 + 1 + 1 + 17, 690 squares and 225 kOhm in all.
@@ -47,34 +47,25 @@ xr36 lower1 foot vssa sky130_fd_pr__res_high_po w=0.69 l=12.15
 * wake-up fast path
 * Two bars in parallel a half and switches 36 times wider make the string scaled by 1/36, which sets the same vmid at every corner.
 * The copy drives vmid only. vhi and vlo follow it through their own bars, so the spacing is always the main string's.
-xfastp fasttop fastb vdda vdda sky130_fd_pr__pfet_01v8 w=288 l=0.25 ad=83.52 as=83.52 pd=576.58 ps=576.58
+xfastp fasttop fastb vdda vdda sky130_fd_pr__pfet_01v8 w=288 l=0.25 ad=40.32 as=42.64 pd=298.08 ps=314.66
 xrfastp0 fasttop vmid vssa sky130_fd_pr__res_high_po w=0.69 l=12.15
 xrfastp1 fasttop vmid vssa sky130_fd_pr__res_high_po w=0.69 l=12.15
 xrfastn0 vmid fastfoot vssa sky130_fd_pr__res_high_po w=0.69 l=12.15
 xrfastn1 vmid fastfoot vssa sky130_fd_pr__res_high_po w=0.69 l=12.15
-xfastn fastfoot fastn vssa vssa sky130_fd_pr__nfet_01v8 w=39.6 l=0.15 ad=11.48 as=11.48 pd=79.78 ps=79.78
+xfastn fastfoot fastn vssa vssa sky130_fd_pr__nfet_01v8 w=39.6 l=0.15 ad=5.544 as=6.501 pd=42.96 ps=50.14
 
 * fast drivers
 * The nMOS gate is taken from fastb so that both switches open within a fraction of a nanosecond.
 * While only one of them is open, the other half pulls vmid at about 0.3 mA.
-xinvp fastb fast vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinvn fastb fast vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbufp fastn fastb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbufn fastn fastb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinvp fastb fast vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=2.24 as=4.56 pd=16.56 ps=33.14
+xinvn fastb fast vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.12 as=2.28 pd=8.56 ps=17.14
+xbufp fastn fastb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=0.56 as=1.14 pd=4.56 ps=9.14
+xbufn fastn fastb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=1.14 pd=4.56 ps=9.14
 
 * tap decoupling
 * 24 um square keeps each tap above 1 pF at the low cap corner
 xcvhi vhi vssa sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcvmid vmid vssa sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcvlo vlo vssa sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-
-* wire
-cwvhi vhi vssa 5f
-cwvmid vmid vssa 5f
-cwvlo vlo vssa 5f
-cwtop top vssa 3f
-cwfast fast vssa 3f
-cwfastb fastb vssa 5f
-cwfastn fastn vssa 3f
 
 .ends ladder

@@ -241,3 +241,59 @@ def pocket(drawing, x1, y1, x2, y2):
     tap_y = y1 - outside + ring / 2
     drawing.tap("n", x1 - outside + 0.3, tap_y - 0.205, x2 + outside - 0.3, tap_y + 0.205)
     return (x1 + inside, y1 + inside, x2 - inside, y2 - inside), tap_y
+
+
+# res_high_po bar: head length, marker, implant and contact sizes about the bar's centre
+BAR_HEAD = 2.08
+BAR_LAYERS = {"rpm": (86, 20), "resistor": (66, 13), "capm": (89, 44)}
+
+
+def _extra(drawing, name):
+    """Layers that only the ladder's passives use, created on first use."""
+    if name not in drawing.index:
+        drawing.index[name] = drawing.layout.layer(*BAR_LAYERS[name])
+
+
+def bar(drawing, x, y, width=0.69, length=12.15):
+    """A res_high_po bar centred at (x, y) with its body vertical; returns the met1 head centres.
+
+    Each head carries one licon slot 2.0 um long from the body's end outward, li over the head,
+    two mcon columns and met1.
+    """
+    for name in ("rpm", "resistor"):
+        _extra(drawing, name)
+    half = length / 2
+    drawing.box("poly", x - width / 2, y - half - BAR_HEAD, x + width / 2, y + half + BAR_HEAD)
+    drawing.box("resistor", x - width / 2, y - half, x + width / 2, y + half)
+    drawing.box("rpm", x - 0.635, y - half - BAR_HEAD - 0.2, x + 0.635, y + half + BAR_HEAD + 0.2)
+    drawing.box("psdm", x - 0.455, y - half - BAR_HEAD - 0.11, x + 0.455, y + half + BAR_HEAD + 0.11)
+    drawing.box("npc", x - 0.44, y - half - BAR_HEAD - 0.095, x + 0.44, y + half + BAR_HEAD + 0.095)
+    heads = []
+    for sign in (-1, 1):
+        inner, outer = y + sign * half, y + sign * (half + 2.0)
+        drawing.box("licon", x - 0.095, inner, x + 0.095, outer)
+        drawing.box("li", x - width / 2, inner - sign * 0.08, x + width / 2, y + sign * (half + BAR_HEAD))
+        for column in (-0.18, 0.18):
+            for k in range(6):
+                drawing.square("mcon", x + column, inner + sign * (0.095 + k * 0.36), 0.17)
+        drawing.box("met1", x - 0.295, inner - sign * 0.055, x + 0.295, inner + sign * 2.05)
+        heads.append((x, (inner + outer) / 2))
+    return heads[0], heads[1]
+
+
+def mim(drawing, x1, y1, x2, y2, pitch=1.0):
+    """A cap_mim_m3_1 top plate: capm over the met3 bottom plate, a via3 array and met4 over it.
+
+    The bottom plate is left to the caller, which must enclose capm by 0.14 um or more.
+    """
+    _extra(drawing, "capm")
+    drawing.box("capm", x1, y1, x2, y2)
+    drawing.box("met4", x1, y1, x2, y2)
+    margin = 0.5
+    columns = int((x2 - x1 - 2 * margin - 0.2) / pitch) + 1
+    rows = int((y2 - y1 - 2 * margin - 0.2) / pitch) + 1
+    left = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    for i in range(columns):
+        for j in range(rows):
+            drawing.square("via3", left + i * pitch, bottom + j * pitch, 0.2)

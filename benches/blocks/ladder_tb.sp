@@ -37,8 +37,12 @@ vsensor sensor_raw 0 pwl(0 0 3375n 0 3377n 1.6 3475n 1.6 3477n 0 3575n 0 3577n 1
 rsensor sensor_raw sensor 5k
 ccouple sensor pad 14f
 
-* ladder
+* ladder, with the wire estimates on its ports
 xladder vdda vssa pd fast vhi vmid vlo ladder
+cwvhi vhi vssa 5f
+cwvmid vmid vssa 5f
+cwvlo vlo vssa 5f
+cwfast fast vssa 3f
 
 * pad and replicas
 * each precharge gate adds about 6 fF of junction, so the nodes total 211 fF and 106 fF
