@@ -31,11 +31,15 @@ stimulus: benches/link_stimulus.inc benches/wake_stimulus.inc
 benches/%_stimulus.inc: scripts/stimulus.py mikpad/stimulus.py mikpad/timing.py mikpad/lfsr.py
 	$(PYTHON) scripts/stimulus.py $* $@
 
-# one block testbench at one corner, from the project's root
-block: controller
+# one block testbench at one corner, from the project's root; DRAWN=1 runs the ladder as
+# drawn and extracted in place of its schematic
+block: controller $(if $(DRAWN),layout)
 	mkdir -p build/blocks/$(BLOCK)
 	$(PYTHON) scripts/corner.py $(CORNER) > build/blocks/$(BLOCK)/corner.spice
-	sed 's#$$ROOT#$(CURDIR)#g' benches/blocks/$(BLOCK)_tb.sp > build/blocks/$(BLOCK)/run.sp
+	$(if $(DRAWN),signoff extract benches/blocks/drawn.toml $(BLOCK) > build/blocks/$(BLOCK)/extract.log)
+	sed -e 's#$$ROOT#$(CURDIR)#g' $(if $(DRAWN),-e 's#^\.include circuits/$(BLOCK)\.spice$$#.include build/extracted/$(BLOCK).spice#') \
+		benches/blocks/$(BLOCK)_tb.sp > build/blocks/$(BLOCK)/run.sp
+	$(if $(DRAWN),grep -q '^\.include build/extracted/$(BLOCK)\.spice$$' build/blocks/$(BLOCK)/run.sp)
 	ngspice -b build/blocks/$(BLOCK)/run.sp > build/blocks/$(BLOCK)/$(CORNER).log 2>&1
 	grep -E "^[a-z_]+ += |failures" build/blocks/$(BLOCK)/$(CORNER).log
 
@@ -47,14 +51,14 @@ coupling: layout
 replica: layout
 	signoff sim benches/sizing/sizing.toml rx_slice_cap --corner tt --samples 0 -j 1 --out $(or $(WORK),build/replica)
 
-# the drawn slice core, written under build/; the committed plot is made by layout-plot
-layout: build/layout/slice_core.gds
+# the drawn slice and its ladder, written under build/; the committed plot is made by layout-plot
+layout: build/layout/rx_slice.gds build/layout/ladder.gds
 
-build/layout/slice_core.gds: layout/*.py | $(VENV)/requirements.stamp
-	$(PYTHON) layout/slice_core.py $@
+build/layout/%.gds: layout/*.py | $(VENV)/requirements.stamp
+	$(PYTHON) layout/$*.py $@
 
 layout-plot:
-	$(PYTHON) layout/slice_core.py build/layout/slice_core.gds --png doc/slice_core.png
+	$(PYTHON) layout/rx_slice.py build/layout/rx_slice.gds --png doc/rx_slice.png
 
 link: controller layout stimulus venv
 	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)
@@ -74,7 +78,7 @@ window: layout
 crossings: layout
 	$(PYTHON) scripts/crossings.py --work build/crossings
 
-# slice_core extracted in Magic's ngspice(hrhc) and ngspice(lrlc) styles, with the trip bench at tt at both supply ends
+# rx_slice extracted in Magic's ngspice(hrhc) and ngspice(lrlc) styles, with the trip bench at tt at both supply ends
 extract-variants: layout
 	$(PYTHON) scripts/variants.py --work build/variants
 

@@ -50,7 +50,7 @@ chit_dn hit_dn 0 5f
 set num_threads=1
 * trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
 option trtol=2
-save v(up_b) v(dn_b) v(pad) v(xdut.xcore.ref_hi) v(xdut.xcore.up_n)
+save v(up_b) v(dn_b) v(pad) v(xdut.xcore_ref_hi) v(xdut.xcore_up_n)
 
 * 1.6 V at the sensor is a 100 mV step at tt
 let volts_per_mv = 1.6/100
@@ -183,12 +183,12 @@ while run le 16
     let ref_before = -999
     let pad_decided = -999
     let ref_decided = -999
-    meas tran decided when v(xdut.xcore.up_n)=$&half rise=1 from=49n to=60n
+    meas tran decided when v(xdut.xcore_up_n)=$&half rise=1 from=49n to=60n
     meas tran pad_before find v(pad) at=49.7n
-    meas tran ref_before find v(xdut.xcore.ref_hi) at=49.7n
+    meas tran ref_before find v(xdut.xcore_ref_hi) at=49.7n
     if decided gt 0
       meas tran pad_decided find v(pad) at=$&decided
-      meas tran ref_decided find v(xdut.xcore.ref_hi) at=$&decided
+      meas tran ref_decided find v(xdut.xcore_ref_hi) at=$&decided
     end
     if decided lt -900 or pad_before lt -900 or ref_before lt -900 or pad_decided lt -900 or ref_decided lt -900
       let missing = missing + 1

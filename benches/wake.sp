@@ -58,7 +58,7 @@ set num_threads=1
 option trtol=2
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(sleep) v(sensor) v(data) v(valid) v(err) v(pad0) v(xdut.xslice0.xcore.ref_hi) v(xdut.xslice0.xcore.ref_lo) v(xdut.xslice0.vmid)
+save v(clk) v(sleep) v(sensor) v(data) v(valid) v(err) v(pad0) v(xdut.xslice0.xcore_ref_hi) v(xdut.xslice0.xcore_ref_lo) v(xdut.xslice0.vmid)
 tran 0.1n $&stop 0 1n
 
 * pad, replicas and vmid of one slice at the end of the long sleep
@@ -68,8 +68,8 @@ let ref_hi_slept = -999
 let ref_lo_slept = -999
 let vmid_slept = -999
 meas tran pad_slept find v(pad0) at=$&slept
-meas tran ref_hi_slept find v(xdut.xslice0.xcore.ref_hi) at=$&slept
-meas tran ref_lo_slept find v(xdut.xslice0.xcore.ref_lo) at=$&slept
+meas tran ref_hi_slept find v(xdut.xslice0.xcore_ref_hi) at=$&slept
+meas tran ref_lo_slept find v(xdut.xslice0.xcore_ref_lo) at=$&slept
 meas tran vmid_slept find v(xdut.xslice0.vmid) at=$&slept
 if pad_slept lt -900 or ref_hi_slept lt -900 or ref_lo_slept lt -900 or vmid_slept lt -900
   echo "wake: a level at the end of the long sleep is missing"

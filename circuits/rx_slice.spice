@@ -6,7 +6,4 @@
 xladder vdda vssa pd fast vhi vmid vlo ladder
 xcore vdda vssa pad clk pd preset vhi vmid vlo up_b dn_b hit_up hit_dn slice_core
 
-* wire
-cw_pad_route pad vssa 5f $ plate to the core
-
 .ends rx_slice

@@ -142,5 +142,30 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - medium
      - Each curve names its input and its run and whether it is from the model, the schematic or the extracted core, and ``make datasheet`` fails on a missing or stale input.
      - ``make datasheet`` in ``.ci/run`` after both sign-off runs
+   * - R27
+     - On a machine whose own Python is marked externally managed, ``pip install -r requirements.txt`` stops with "externally-managed-environment", so neither set-up command of the README runs. Dropping the pip line alone would leave signoff's post-processing, command benches and fault builds on a ``python3`` without scipy.
+     - medium
+     - ``make venv`` installs the packages into ``build/venv``, and the Makefile and ``.ci/run`` put its absolute ``bin/`` first on PATH for every command, signoff's included.
+     - ``make test`` and ``make link`` on a clean clone with the system's Python first on PATH and an empty HOME, recorded in the README
+   * - R28
+     - Once ``rx_slice`` is listed with its layout, the extracted slice replaces the ladder's schematic, so a fault that patches ``circuits/ladder.spice`` alone reaches no simulation. The short power-down switch would read about 1.2 nA in ``sleep`` and the long tap bars would leave ``ber`` met.
+     - high
+     - Both circuit faults patch ``circuits/ladder.spice`` and ``layout/ladder.py`` together and redraw ``rx_slice.gds``, so LVS still matches and the slip reaches the extracted slice. vhi, vmid and vlo carry plain labels in the slice's top cell, so they can be probed under every fault.
+     - ``ladder_switch_short`` (``pd_current``) and ``tap_bars_long`` (``ber``) in ``signoff/mikpad_rx.toml``
+   * - R29
+     - The layout fault redrew ``slice_core.gds``, which nothing reads once the configuration lists ``rx_slice.gds``, so LVS would compare the clean slice and match.
+     - high
+     - The fault builds ``rx_slice.gds`` with ``layout/rx_slice.py``, which draws the core in the same run.
+     - ``pad_one_gate`` in ``signoff/rx_slice.toml``
+   * - R30
+     - The ladder's schematic carried seven wire estimates, which LVS refuses in a drawn cell, and the benches that probe inner nets take their names from the match.
+     - medium
+     - The ladder's schematic holds kit devices only, and its block testbench carries the estimates on the ladder's ports.
+     - LVS of ``rx_slice`` in ``signoff/rx_slice.toml``; ``make block BLOCK=ladder``
+   * - R31
+     - A command bench's decks define the listed cells again through their own includes of ``circuits/``, which signoff does not drop. Had ngspice taken the later copy, the model would simulate the core's schematic with replicas of about 37 fF.
+     - low
+     - ngspice 45 keeps the first definition of a subcircuit, so every deck of the model includes signoff's header and netlist before any file under ``circuits/``. The model's cell list is ``rx_slice`` and ``and_tree``, and the ladder's spacing is read on the extracted slice's tap nodes.
+     - ``model`` bench; the run folder read for the copy of ``rx_slice`` that ran, named in the README
 
 A second reading of the plan against the specification raised three more cases. The first is R10 and the second is R11 above. The third, rows bound to the extracted slice held in a table that accepts schematics, is R12 and R17.

@@ -29,7 +29,7 @@ CANCEL_X = 4.6
 CANCEL_Y = 19.1
 REPLICA_WIDTH = 26.0
 # trimmed from the extracted node capacitances (make replica) to half the pad node
-REPLICA_HEIGHTS = (40.8, 40.65)
+REPLICA_HEIGHTS = (39.7, 39.5)
 REPLICA_GAP = 4.0
 REPLICA_Y = AMP_Y + AMP_HEIGHT + 3.5
 RAIL = 0.48
@@ -176,6 +176,7 @@ def draw(drawing):
         labels[name] = spot
     for name, (layer, x, y) in labels.items():
         d.port(layer, name, x, y)
+    return labels
 
 
 def main():

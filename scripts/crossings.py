@@ -66,6 +66,9 @@ BLOCKS = {
     "macro": ("step", {"step_errors": 0, "delay_ns": 8}, r"^edge .*$"),
 }
 
+# blocks that are drawn: the configuration that extracts them and the netlist it writes
+DRAWN = {"ladder": ("benches/blocks/drawn.toml", "build/extracted/ladder.spice")}
+
 COLUMNS = ("block", "bench", "crossing", "process", "vdd", "temp", "res_cap", "run", "figure", "value", "limit",
            "result", "misses")
 
@@ -97,9 +100,14 @@ def misses(text, pattern):
     return described
 
 
-def block_deck(block, bench, header_path):
+def block_deck(block, bench, header_path, extracted=None):
     with open(os.path.join(ROOT, "benches", "blocks", f"{bench}.sp")) as handle:
         text = handle.read()
+    if extracted:
+        schematic = f".include circuits/{block}.spice"
+        if text.count(schematic) != 1:
+            raise CrossingError(f"{bench}.sp does not include {schematic!r} once")
+        text = text.replace(schematic, f".include {extracted}")
 
     # the deck reads its corner from the make block folder, which other runs share
     own = f".include build/blocks/{block}/corner.spice"
@@ -121,8 +129,9 @@ def run_testbench(work, block, crossing):
     with open(header_path, "w") as handle:
         handle.write(corner.header(crossing))
     deck = os.path.join(folder, "run.sp")
+    extracted = os.path.join(ROOT, DRAWN[block][1]) if block in DRAWN else None
     with open(deck, "w") as handle:
-        handle.write(block_deck(block, bench, header_path))
+        handle.write(block_deck(block, bench, header_path, extracted))
     command = ["ngspice", "-b", deck]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1800)
     log = os.path.join(folder, "run.log")
@@ -195,6 +204,12 @@ def main():
     prepare("crossings", args.jobs, MAX_JOBS, work, table)
 
     start = time.monotonic()
+    for block in set(args.blocks) & set(DRAWN):
+        config, _ = DRAWN[block]
+        result = subprocess.run(["signoff", "extract", config, block], cwd=ROOT, capture_output=True, text=True,
+                                timeout=600)
+        if result.returncode != 0:
+            sys.exit(f"crossings: signoff extract {config} {block} failed:\n{result.stdout}{result.stderr}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(measure, work, block, crossing) for block in args.blocks for crossing in args.crossings]
     rows, failures = [], []

@@ -23,7 +23,7 @@ from scripts.window import WindowError, read_rows, windows  # noqa: E402
 LIMITS = "signoff/mikpad_rx.limits.toml"
 RUNS = "build/signoff/mikpad_rx"
 WINDOW = "build/window/window.csv"
-GDS = "build/layout/slice_core.gds"
+GDS = "build/layout/rx_slice.gds"
 FIGURES = "doc/figures"
 SOURCES = ("circuits", "benches", "signoff/*.toml", GDS)
 CONTROLLER_SOURCES = SOURCES + ("rtl",)
@@ -34,7 +34,7 @@ WAKE_WAVES = ("clk", "sleep", "sensor", "data", "valid")
 TRIP_FOLDER = re.compile(r"(?P<corner>[a-z0-9_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)_sample_(?P<seed>\d+)")
 RUN_TITLE = re.compile(r"\* run at (?P<process>[a-z]+), (?P<vdd>\S+) V, (?P<temp>\S+) C"
                        r"(?:, res (?P<res>[a-z]+), cap (?P<cap>[a-z]+))?\s*$")
-EXTRACTED = re.compile(r"(?m)^\* slice_core, extracted by \S+")
+EXTRACTED = re.compile(r"(?m)^\* rx_slice, extracted by \S+")
 SIZE_INCHES = (6, 4)
 DPI = 100
 
@@ -127,17 +127,17 @@ def run_title(folder, conditions=None):
 
 
 def netlist_of(folders):
-    """'extracted core' or 'schematic', from the cells.spice that signoff wrote into each run folder."""
+    """'extracted slice' or 'schematic', from the cells.spice that signoff wrote into each run folder."""
     kinds = set()
     for folder in folders:
         path = os.path.join(folder, "cells.spice")
         if not os.path.isfile(path):
             raise DatasheetError(f"{show(path)} is missing, so the run's netlist is unknown")
-        kinds.add("extracted core" if EXTRACTED.search(read_text(path)) else "schematic")
+        kinds.add("extracted slice" if EXTRACTED.search(read_text(path)) else "schematic")
     if not kinds:
         raise DatasheetError("no run folder says which netlist it simulated")
     if len(kinds) > 1:
-        raise DatasheetError(f"the runs in {show(os.path.dirname(folders[0]))} mix the extracted core and the schematic")
+        raise DatasheetError(f"the runs in {show(os.path.dirname(folders[0]))} mix the extracted slice and the schematic")
     return kinds.pop()
 
 
@@ -400,19 +400,19 @@ def draw_layout(path, gds, source, run):
     """The layout script's own plot of a fresh drawing, which must equal the GDS that the runs extracted."""
     import klayout.db as db
     with tempfile.TemporaryDirectory() as scratch:
-        drawn = os.path.join(scratch, "slice_core.gds")
-        picture = os.path.join(scratch, "slice_core.png")
+        drawn = os.path.join(scratch, "rx_slice.gds")
+        picture = os.path.join(scratch, "rx_slice.png")
         # The script writes a GDS beside its plot, so it draws into scratch: rewriting the
         # GDS under build/ would make every sign-off run look stale.
-        done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "slice_core.py"), drawn, "--png", picture],
+        done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "rx_slice.py"), drawn, "--png", picture],
                               cwd=ROOT, capture_output=True, text=True)
         if done.returncode or not os.path.isfile(picture):
-            raise DatasheetError(f"layout/slice_core.py --png failed: {(done.stderr or done.stdout).strip()[-400:]}")
+            raise DatasheetError(f"layout/rx_slice.py --png failed: {(done.stderr or done.stdout).strip()[-400:]}")
         now, then = db.Layout(), db.Layout()
         now.read(drawn)
         then.read(gds)
         if not db.LayoutDiff().compare(now, then):
-            raise DatasheetError(f"{show(gds)} is not what layout/slice_core.py draws now; run make layout and the sign-off runs")
+            raise DatasheetError(f"{show(gds)} is not what layout/rx_slice.py draws now; run make layout and the sign-off runs")
         plt, fig = figure()
         image = plt.imread(picture)
     box = then.top_cell().dbbox()
@@ -491,8 +491,8 @@ def main():
             draw_waves(os.path.join(out, "link.png"), link_waves, LINK_WAVES, link_vdd, link_start, link_stop,
                        "Two cycles of the link at tt, an UP then a DN decision",
                        [], show(link_path), f"{run_kind(link_runs)}, commit {tree}, {made(link_path)}", link_netlist),
-            draw_layout(os.path.join(out, "slice_core.png"), gds, show(gds),
-                        f"layout/slice_core.py --png, commit {tree}, {made(gds)}"),
+            draw_layout(os.path.join(out, "rx_slice.png"), gds, show(gds),
+                        f"layout/rx_slice.py --png, commit {tree}, {made(gds)}"),
         ]
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")

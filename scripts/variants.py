@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Extract slice_core in Magic's low and high capacitance variants and run the trip bench on each, through signoff."""
+"""Extract rx_slice in Magic's low and high capacitance variants and run the trip bench on each, through signoff."""
 import argparse
 import csv
 import os
@@ -17,7 +17,7 @@ sys.path.insert(0, ROOT)
 
 from mikpad.figures import number as read_number, printed  # noqa: E402
 from mikpad.runs import prepare  # noqa: E402
-CELL = "slice_core"
+CELL = "rx_slice"
 PEX_CONFIG = "signoff/rx_slice.toml"
 CONFIG = "benches/variants/variants.toml"
 LIMITS = "signoff/mikpad_rx.limits.toml"

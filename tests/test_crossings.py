@@ -44,3 +44,15 @@ def test_testbench_reads_its_own_corner(block):
     assert includes[0] == "/tmp/run/corner.spice"
     assert all(path.startswith("/") for path in includes)
     assert "build/blocks" not in text
+
+
+def test_drawn_block_runs_its_extracted_netlist():
+    text = block_deck("ladder", BLOCKS["ladder"][0], "/tmp/run/corner.spice", "/tmp/extracted/ladder.spice")
+    includes = re.findall(r"^\.include (\S+)", text, flags=re.MULTILINE)
+    assert "/tmp/extracted/ladder.spice" in includes
+    assert not any(path.endswith("circuits/ladder.spice") for path in includes)
+
+
+def test_drawn_block_needs_its_schematic_include():
+    with pytest.raises(CrossingError):
+        block_deck("strongarm", BLOCKS["ladder"][0], "/tmp/run/corner.spice", "/tmp/extracted/strongarm.spice")

@@ -108,7 +108,7 @@ def test_window_ranges():
     assert {corner: (window["earliest"], window["latest"]) for corner, window in found.items()} == {
         "tt": (40, 1), "ss_cold": (36, 2)}
     assert found["ss_cold"]["worst_delay_ns"] == 4.51
-    assert netlist == "extracted core"
+    assert netlist == "extracted slice"
 
 
 def test_window_with_no_right_lead_fails(cases):
@@ -141,7 +141,7 @@ def test_window_missing_or_stale_fails(cases):
 
 def test_wake_release_to_first_valid():
     path, waves, vdd, netlist = read_waves(f"{CASES}/wake", "wake", "tt", WAKE_WAVES, NEVER)
-    assert (vdd, netlist) == (1.8, "extracted core")
+    assert (vdd, netlist) == (1.8, "extracted slice")
     release, first_valid = wake_span(waves, vdd)
     assert release == pytest.approx(60e-9, abs=1e-12)
     assert first_valid == pytest.approx(400.5e-9, abs=1e-12)
@@ -190,8 +190,8 @@ def test_waves_at_another_corner_fail(cases):
 def test_netlist_kinds(cases):
     extracted = trip_folder(cases, "tt_vdd_1.62_sample_1")
     schematic = trip_folder(cases, "tt_vdd_1.62_sample_2")
-    (schematic / "cells.spice").write_text("* The cells of bench trip\n* slice_core\n.subckt slice_core vdda\n.ends\n")
-    assert netlist_of([extracted]) == "extracted core"
+    (schematic / "cells.spice").write_text("* The cells of bench trip\n* rx_slice\n.subckt rx_slice vdda\n.ends\n")
+    assert netlist_of([extracted]) == "extracted slice"
     assert netlist_of([schematic]) == "schematic"
     with pytest.raises(DatasheetError, match="mix"):
         netlist_of([extracted, schematic])
@@ -208,7 +208,7 @@ def test_run_title_garbled(cases):
 
 
 def test_newest_source_and_staleness(tmp_path):
-    for name in ("circuits/ladder.spice", "benches/trip.sp", "signoff/mikpad_rx.toml", "build/layout/slice_core.gds"):
+    for name in ("circuits/ladder.spice", "benches/trip.sp", "signoff/mikpad_rx.toml", "build/layout/rx_slice.gds"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("x\n")
         os.utime(tmp_path / name, (1000, 1000))
@@ -224,8 +224,8 @@ def test_newest_source_and_staleness(tmp_path):
     os.utime(run, (4000, 4000))
     assert fresh(str(run), newest) == str(run)
 
-    (tmp_path / "build/layout/slice_core.gds").unlink()
-    with pytest.raises(DatasheetError, match="no source build/layout/slice_core.gds"):
+    (tmp_path / "build/layout/rx_slice.gds").unlink()
+    with pytest.raises(DatasheetError, match="no source build/layout/rx_slice.gds"):
         newest_source(str(tmp_path))
 
 

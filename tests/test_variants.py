@@ -83,13 +83,13 @@ def test_default_style_gives_the_reference():
 def test_variant_capacitors_replace_the_reference():
     text, farads = variant_netlist(NAMED, FLAT, FLAT_HRHC, UNIT, "ngspice(hrhc)")
     lines = text.splitlines()
-    assert lines[0] == "* slice_core, extracted by Magic in ngspice(hrhc)"
-    assert lines[1] == ".subckt slice_core vdda vssa pad"
+    assert lines[0] == "* rx_slice, extracted by Magic in ngspice(hrhc)"
+    assert lines[1] == ".subckt rx_slice vdda vssa pad"
     assert [line for line in lines if line.startswith(("Cw", "Rfloat"))] == [
         "Cw0 net_12_05_34_77 vssa 4.8e-15", "Cw1 out pad 1.5e-16", "Cw2 out vssa 3.9e-15", "Cw3 pad vdda 2e-17",
         "Cw4 pad vssa 6.3e-15", "Rfloat0 net_12_05_34_77 0 1e15"]
     assert [line.split()[0] for line in lines if line.startswith("X")] == ["X0", "X1"]
-    assert text.endswith("\nRfloat0 net_12_05_34_77 0 1e15\n.ends slice_core\n")
+    assert text.endswith("\nRfloat0 net_12_05_34_77 0 1e15\n.ends rx_slice\n")
     assert farads == pytest.approx(15.17e-15)
 
 
@@ -102,7 +102,7 @@ def test_variant_capacitors_replace_the_reference():
     (NAMED, FLAT, FLAT_HRHC.replace("C0 a_10_20# label2x 0.15f", "C0 strange label2x 0.15f")),
     (NAMED, FLAT, FLAT_HRHC.replace("C0 a_10_20# label2x 0.15f", "C0 a_10_20# label2x")),
     (NAMED, FLAT, FLAT_HRHC.replace("0.15f", "O.15f")),
-    (NAMED.replace(".subckt slice_core", ".subckt other"), FLAT, FLAT),
+    (NAMED.replace(".subckt rx_slice", ".subckt other"), FLAT, FLAT),
 ])
 def test_mismatched_netlists_fail(named, default, variant):
     with pytest.raises(VariantError):

@@ -1,26 +1,48 @@
-model ladder: tap spacing at the corner's supply
+model ladder: tap spacing of one slice at the corner's supply, read on the slice's own tap nodes
+
+.include $ROOT/benches/coupling.inc
+.include $ROOT/circuits/rx_slice.spice
 
 * supplies and controls through kit cells
 vvdda vdda 0 {vdd}
 vvdig vdig 0 {vdd}
+vclock clock_raw 0 0
+xclk clock_raw 0 0 vdig vdig clk sky130_fd_sc_hd__clkbuf_4
+vpreset preset_raw 0 {vdd}
+xpreset preset_raw 0 0 vdig vdig preset sky130_fd_sc_hd__buf_2
 vpower_down pd_raw 0 0
 xpd pd_raw 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
 vfast fast_raw 0 0
 xfast fast_raw 0 0 vdig vdig fast sky130_fd_sc_hd__buf_2
 
-xladder vdda 0 pd fast vhi vmid vlo ladder
+* sensor at rest
+vsensor sensor 0 0
+rsensor sensor electrode 5k
+ccouple electrode pad {coupling_100mv}
 
-* loads of one slice's taps at rest: the precharge gates' junctions
-cload_hi vhi 0 20f
-cload_mid vmid 0 20f
-cload_lo vlo 0 20f
+xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
+cplate pad 0 173f $ 48 um met5 plate over the met4 shield
+
+* tree input and wire
+xtree_up 0 up_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtree_dn 0 dn_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_up up_b 0 40f
+cwire_dn dn_b 0 40f
+chit_up hit_up 0 5f
+chit_dn hit_dn 0 5f
 
 .control
 set num_threads=1
-op
-let spacing_hi_mv = (v(vhi) - v(vmid))*1000
-let spacing_lo_mv = (v(vmid) - v(vlo))*1000
-let vmid_v = v(vmid)
+save v(xdut.vhi) v(xdut.vmid) v(xdut.vlo)
+* a transient from the operating point, because a failed one would silently become a
+* transient start; the taps are read after 2 us held by preset
+tran 1n 2u
+let last = length(time) - 1
+let vhi_v = v(xdut.vhi)[last]
+let vmid_v = v(xdut.vmid)[last]
+let vlo_v = v(xdut.vlo)[last]
+let spacing_hi_mv = (vhi_v - vmid_v)*1000
+let spacing_lo_mv = (vmid_v - vlo_v)*1000
 echo "spacing_hi_mv = $&spacing_hi_mv"
 echo "spacing_lo_mv = $&spacing_lo_mv"
 echo "vmid_v = $&vmid_v"

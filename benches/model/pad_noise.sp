@@ -42,11 +42,11 @@ noise v(pad) vsensor dec 10 1k 1T
 setplot noise2
 let pad_noise_uv = onoise_total*1e6
 echo "pad_noise_uv = $&pad_noise_uv"
-noise v(xdut.xcore.ref_hi) vsensor dec 10 1k 1T
+noise v(xdut.xcore_ref_hi) vsensor dec 10 1k 1T
 setplot noise4
 let ref_hi_noise_uv = onoise_total*1e6
 echo "ref_hi_noise_uv = $&ref_hi_noise_uv"
-noise v(xdut.xcore.ref_lo) vsensor dec 10 1k 1T
+noise v(xdut.xcore_ref_lo) vsensor dec 10 1k 1T
 setplot noise6
 let ref_lo_noise_uv = onoise_total*1e6
 echo "ref_lo_noise_uv = $&ref_lo_noise_uv"

@@ -40,7 +40,7 @@ chit_dn hit_dn 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(pad) v(xdut.xcore.pre)
+save v(clk) v(pad) v(xdut.xcore_pre)
 tran 0.05n 360n
 
 * The pad is read 1 ns before the clock crosses half supply, so the
@@ -62,7 +62,7 @@ while k lt 2
   let pre_max = -999
   meas tran pad_before find v(pad) at=$&before
   meas tran pad_after find v(pad) at=$&after
-  meas tran pre_max max v(xdut.xcore.pre) from=$&before to=$&after
+  meas tran pre_max max v(xdut.xcore_pre) from=$&before to=$&after
   if pad_before lt -900 or pad_after lt -900 or pre_max lt -900
     let missing = missing + 1
   end

@@ -28,12 +28,12 @@ cwire_dn dn_b 0 40f
 
 * 5 fC into each floating node in turn
 ipad 0 pad pulse(0 1u 60n 0.1n 0.1n 5n 1)
-iref_hi 0 xdut.xcore.ref_hi pulse(0 1u 100n 0.1n 0.1n 5n 1)
-iref_lo 0 xdut.xcore.ref_lo pulse(0 1u 140n 0.1n 0.1n 5n 1)
+iref_hi 0 xdut.xcore_ref_hi pulse(0 1u 100n 0.1n 0.1n 5n 1)
+iref_lo 0 xdut.xcore_ref_lo pulse(0 1u 140n 0.1n 0.1n 5n 1)
 
 .control
 set num_threads=1
-save v(pad) v(xdut.xcore.ref_hi) v(xdut.xcore.ref_lo)
+save v(pad) v(xdut.xcore_ref_hi) v(xdut.xcore_ref_lo)
 tran 0.05n 180n
 
 * node voltages before and after each step
@@ -45,10 +45,10 @@ let lo_before = -999
 let lo_after = -999
 meas tran pad_before find v(pad) at=59n
 meas tran pad_after find v(pad) at=90n
-meas tran hi_before find v(xdut.xcore.ref_hi) at=99n
-meas tran hi_after find v(xdut.xcore.ref_hi) at=130n
-meas tran lo_before find v(xdut.xcore.ref_lo) at=139n
-meas tran lo_after find v(xdut.xcore.ref_lo) at=170n
+meas tran hi_before find v(xdut.xcore_ref_hi) at=99n
+meas tran hi_after find v(xdut.xcore_ref_hi) at=130n
+meas tran lo_before find v(xdut.xcore_ref_lo) at=139n
+meas tran lo_after find v(xdut.xcore_ref_lo) at=170n
 let missing = 0
 if pad_before lt -900 or pad_after lt -900
   let missing = missing + 1

@@ -1,7 +1,7 @@
 * The cells of bench trip
-* slice_core, extracted by Magic
-.subckt slice_core vdda vssa pad
-.ends slice_core
+* rx_slice, extracted by Magic
+.subckt rx_slice vdda vssa pad
+.ends rx_slice
 * ladder
 .subckt ladder vdda vssa
 .ends ladder
