@@ -1,4 +1,7 @@
 """Drawing helpers for the slice core: shapes, contacts, MOS rows, taps and wells on the kit's layers."""
+import argparse
+import os
+
 import klayout.db as db
 
 LAYERS = {
@@ -297,3 +300,24 @@ def mim(drawing, x1, y1, x2, y2, pitch=1.0):
     for i in range(columns):
         for j in range(rows):
             drawing.square("via3", left + i * pitch, bottom + j * pitch, 0.2)
+
+
+def command_line(description, draw, size):
+    """Draws a cell from the command line: `SCRIPT GDS [--png FILE]`, the picture size in pixels."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    layout.write(args.gds)
+    if args.png:
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(args.gds)
+        view.max_hier()
+        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+        view.zoom_fit()
+        view.save_image(args.png, *size)

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Draws the ladder: writes its GDS and, with --png, a picture of it."""
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from layout.devices import Drawing, Row, bar, mim  # noqa: E402
+from layout.devices import Drawing, Row, bar, command_line, mim  # noqa: E402
 
 # The bar row from left to right: d dummy, p and n the fast path's upper and lower bars, u and l
 # the string's upper and lower bars, h and m the tap bars (vhi to vmid, vmid to vlo). Upper and
@@ -378,22 +377,7 @@ def draw_band(drawing, heads, row_y, band, edge):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    drawing = Drawing("ladder")
-    draw(drawing)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    drawing.layout.write(args.gds)
-    if args.png:
-        import klayout.lay as lay
-        view = lay.LayoutView()
-        view.load_layout(args.gds)
-        view.max_hier()
-        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-        view.zoom_fit()
-        view.save_image(args.png, 1100, 600)
+    command_line(__doc__, lambda layout: draw(Drawing("ladder", layout)), (1100, 600))
 
 
 if __name__ == "__main__":

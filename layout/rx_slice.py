@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Draws rx_slice, the ladder below slice_core, wired: writes its GDS and, with --png, a picture of it."""
-import argparse
 import os
 import sys
 
@@ -9,7 +8,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout import ladder, slice_core  # noqa: E402
-from layout.devices import Drawing, grid  # noqa: E402
+from layout.devices import Drawing, command_line, grid  # noqa: E402
 
 # the ladder's top edge below the core's lowest shape, room for a met3 track a net
 GAP = 3.0
@@ -92,23 +91,7 @@ def draw(layout):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    layout.write(args.gds)
-    if args.png:
-        import klayout.lay as lay
-        view = lay.LayoutView()
-        view.load_layout(args.gds)
-        view.max_hier()
-        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-        view.zoom_fit()
-        view.save_image(args.png, 800, 1100)
+    command_line(__doc__, draw, (560, 770))
 
 
 if __name__ == "__main__":

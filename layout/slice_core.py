@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Draws slice_core: writes its GDS and, with --png, a picture of it."""
-import argparse
 import os
 import sys
 
@@ -9,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from layout.amplifier import draw_amplifier, draw_latch  # noqa: E402
 from layout.cancel import draw_cancel  # noqa: E402
 from layout.control import draw_control  # noqa: E402
-from layout.devices import Drawing  # noqa: E402
+from layout.devices import Drawing, command_line  # noqa: E402
 from layout.precharge import draw_precharge  # noqa: E402
 from layout.replica import draw_replicas  # noqa: E402
 
@@ -180,22 +179,7 @@ def draw(drawing):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    drawing = Drawing("slice_core")
-    draw(drawing)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    drawing.layout.write(args.gds)
-    if args.png:
-        import klayout.lay as lay
-        view = lay.LayoutView()
-        view.load_layout(args.gds)
-        view.max_hier()
-        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-        view.zoom_fit()
-        view.save_image(args.png, 800, 1100)
+    command_line(__doc__, lambda layout: draw(Drawing("slice_core", layout)), (800, 1100))
 
 
 if __name__ == "__main__":

@@ -419,11 +419,13 @@ def draw_layout(path, gds, source, run):
     axes = fig.add_axes((0.02, 0.1, 0.5, 0.86))
     axes.imshow(image)
     axes.set_axis_off()
-    fig.text(0.56, 0.9, "slice_core, drawn", fontsize=10, va="top")
+    fig.text(0.56, 0.9, "rx_slice, drawn", fontsize=10, va="top")
     fig.text(0.56, 0.82, f"{box.width():.1f} by {box.height():.1f} um\n\n"
              "top: the replica plates under their met5 lid,\nref_hi on the left\n\n"
-             "middle: the UP and DN StrongARMs with\ntheir buffers and SR latches, mirrored\nabout the pad's axis\n\n"
-             "bottom: the kick-cancelling dummies, the\nprecharge gates, the self-setting gate,\nthe header and its decap",
+             "middle: the UP and DN StrongARMs with\ntheir buffers and SR latches, mirrored\nabout the pad's axis; "
+             "under them the\nkick-cancelling dummies, the precharge\ngates, the self-setting gate, the header\n\n"
+             "bottom: the ladder's 42 bars under the\nthree tap MIMs, the fast-path switches\nand drivers below, "
+             "the taps rising\nstraight into the precharge gates",
              fontsize=8, va="top", linespacing=1.4)
     footer(fig, source, run, "drawn layout")
     return save(plt, fig, path)
