@@ -5,7 +5,7 @@ mikpad-rx is a four-pad capacitive-link receiver hard macro for SKY130 at 1.8 V.
 
 The precharge is self-setting. A slice returns its pad to VDD/2 as soon as both of its amplifiers have decided, and releases it after the falling clock edge, so no delayed clock is needed. The amplifiers compare the pad with replica nodes that sample the ladder taps through the same kind of gate on the same precharge pulse, so kickback and charge injection appear on both inputs of each amplifier alike.
 
-The macro consists of rx_macro, the transistor-level part (four slices and the AND tree), and rx_ctrl, a SystemVerilog controller built from sky130_fd_sc_hd cells. The slice core (``slice_core``) is drawn and extracted. The ladder and the AND tree are schematic blocks with estimated wire loads.
+The macro consists of rx_macro, the transistor-level part (four slices and the AND tree), and rx_ctrl, a SystemVerilog controller built from sky130_fd_sc_hd cells. Each slice (``rx_slice``, the ladder and the slice core placed and wired) is drawn and extracted, 106.5 by 152.2 um (16,197 um2). The AND tree is a schematic block with estimated wire loads. The pad plate joins its slice at a 2 um met5 landing on the pad's axis, and any route from the plate to that landing belongs to the plate's 173 fF estimate.
 
 Ports
 -----
@@ -338,7 +338,7 @@ The flow's constraints assume that ``up`` and ``dn`` are valid 8 ns after a risi
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with resistance and capacitance low, ff at 1.98 V and 85 C with both high). The run on commit 1105041 simulated the extracted core.
+``make crossings`` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with resistance and capacitance low, ff at 1.98 V and 85 C with both high). The run on commit 9fda622 simulated the extracted slice, and the ladder's testbench the extracted ladder.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +350,7 @@ Crossings
      - ff 1.62 V hot
      - ss, passives low
      - ff, passives high
-   * - ladder (``ladder_tb``)
+   * - ladder (``ladder_tb``), extracted
      - 3 failures
      - 2 failures
      - 2 failures
@@ -375,10 +375,10 @@ Crossings
      - 0 errors
      - 0 errors
    * - macro (``step``), extracted, delay
-     - 0 errors, 3.22 ns
+     - 0 errors, 3.23 ns
      - 0 errors, 1.18 ns
-     - 0 errors, 2.02 ns
-     - 0 errors, 5.54 ns
+     - 0 errors, 2.03 ns
+     - 0 errors, 5.63 ns
      - 0 errors, 1.25 ns
 
 The ladder's failures are its two open budgets, given under Known limits.
@@ -386,7 +386,7 @@ The ladder's failures are its two open budgets, given under Known limits.
 Extraction variants
 -------------------
 
-No corner moves interconnect capacitance, while the kickback cancellation holds only as well as the replica plates track the pad plate. ``make extract-variants`` extracts the core in Magic's ``ngspice(hrhc)`` and ``ngspice(lrlc)`` styles, scales the plate estimate by the same tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt without mismatch at both supplies (commit e29f925, extracted core).
+No corner moves interconnect capacitance, while the kickback cancellation holds only as well as the replica plates track the pad plate. ``make extract-variants`` extracts the slice in Magic's ``ngspice(hrhc)`` and ``ngspice(lrlc)`` styles, scales the plate estimate by the same tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt without mismatch at both supplies (commit 9fda622, extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -409,38 +409,36 @@ No corner moves interconnect capacitance, while the kickback cancellation holds 
      - 57.8 mV
    * - high
      - 1.62 V
-     - 0.995, 0.993
-     - 46.9 mV
-     - 46.9 mV
+     - 0.987, 0.985
+     - 46.7 mV
+     - 47.2 mV
    * - high
      - 1.98 V
-     - 0.994, 0.994
-     - 59.5 mV
-     - 56.6 mV
+     - 0.986, 0.986
+     - 59.6 mV
+     - 57.2 mV
    * - low
      - 1.62 V
-     - 0.987, 0.984
-     - 47.2 mV
-     - 49.5 mV
+     - 0.993, 0.990
+     - 47.4 mV
+     - 48.6 mV
    * - low
      - 1.98 V
-     - 0.985, 0.986
-     - 62.1 mV
-     - 57.5 mV
+     - 0.991, 0.992
+     - 62.4 mV
+     - 57.8 mV
 
-Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.7 mV.
+Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.8 mV.
 
 Known limits
 ------------
 
 The ladder misses two of its own budgets, and both stand on the pending list:
 
-- Fast path. 100 ns after the release of ``sleep`` the taps are 1.36 mV from their final value at ss_cold against a budget of 1 mV, and 1.83 and 1.85 mV at ss 1.62 V 85 C and at ff 1.98 V 85 C with high passives. The fast path's turn-off kick leaves all three taps 10.7 to 34 mV from final 150 ns after the release, in common mode, with the spacing within 0.15 mV.
-- vmid residual. The charge that a stepped pad returns leaves vmid 4.5 to 6.9 mV off at the next evaluation against a budget of 2 mV, at every corner and crossing.
+- Fast path. 100 ns after the release of ``sleep`` the drawn ladder's taps are 1.54 mV from their final value at ss_cold against a budget of 1 mV, and 2.30 and 2.95 mV at ss 1.62 V 85 C and at ff 1.98 V 85 C with high passives. The fast path's turn-off kick leaves the taps 9.6 to 27.6 mV from final 150 ns after the release at the crossings.
+- vmid residual. The charge that a stepped pad returns leaves vmid 4.3 to 5.1 mV off at the next evaluation against a budget of 2 mV, at ss_cold and at every crossing.
 
 Neither moves a row: the wake, trip and link rows are met with both budgets missed.
-
-The ladder is a schematic block with its MIM decoupling and estimated wire loads, and only the slice core is drawn and extracted. The ladder's layout stands on the pending list.
 
 The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst case is a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge after the two wake-up cycles.
 
@@ -465,6 +463,6 @@ The figures below were drawn by that CI run. ``make datasheet`` draws them from 
 
    Two cycles of the link bench at tt: an UP decision sets ``data`` on the next falling edge, and a DN decision clears it. From the link deck's waveforms, extracted core.
 
-.. figure:: figures/slice_core.png
+.. figure:: figures/rx_slice.png
 
    The drawn slice core, 64 by 102 um, plotted by the layout script from the same drawing as the GDS that every sign-off run extracts.

@@ -77,6 +77,23 @@ vmid residual from the sensor edges
 Leaky short pMOS
    pfet_01v8 at l=0.15 leaks 57 nA/um at ff_hot with the full supply across it. Every pMOS that sits off across the full supply in power-down uses l=0.25 or longer.
 
+Drawn slice
+-----------
+
+Figures in this section are from the drawn and extracted slice or ladder, through ``signoff sim`` or ``make block BLOCK=ladder DRAWN=1`` without mismatch at the corner given.
+
+Pad node without its route estimate
+   The slice's schematic carried 5 fF for the pad's route to the plate. The drawn slice joins the plate at a met5 landing on the pad's axis, which adds well under 1 fF, so the pad node fell from 269.41 to 265.14 fF and the replicas stood at 1.016 and 1.017 of half the pad node (``make replica`` at tt), which moves the trip points by about 1.2 mV. The replica plates were trimmed from 40.8 and 40.65 um to 39.7 and 39.5 um high, and the coupling capacitors sized again (16.56 and 12.21 fF), which gives 0.9994 and 0.9995.
+
+Fast path slower on the drawn ladder
+   100 ns after the release the drawn ladder leaves the taps 1.54 mV from final at ss_cold, where its schematic gives 1.17 mV. Each tap carries 62 to 72 fF of wiring to vssa, most of it to the MIMs' met3 bottom sheet under the channels, and with that wiring taken out of the extracted netlist the fast path gives 1.07 mV. A met4 grid in place of the full top plates cut the wiring to 54 to 63 fF and gave 1.49 mV, so the full plates stay. The budget stays open.
+
+Power-down current of the drawn fingers
+   The macro's power-down current rose from 1.20 to 4.09 nA at ff_hot with the drawn ladder, and the ladder's testbench gives 0.91 nA for the extracted ladder against 0.11 nA for its schematic. The schematic with each device split into the drawn fingers gives 0.91 nA too, so the rise comes from the kit's models of the narrower fingers (2 to 4 um nMOS at l=0.15 in the drivers and the fast nMOS), which leak more per um than one wide device. The row's limit is 100 nA, so the fingers stay.
+
+First checks of the drawn ladder
+   The ladder's first DRC run failed on contacts off the 5 nm grid in one substrate tap and on met3 too close to the MIMs. Both were moved, and DRC, LVS and extraction then passed.
+
 AND tree
 --------
 

@@ -81,20 +81,22 @@ The receiver is rx_macro, the transistor-level part, with rx_ctrl beside it.
 
 ## Getting started
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic and netgen, OpenROAD-flow-scripts in `$FLOW_HOME` (with OpenROAD, Yosys and KLayout), the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3 with the packages in `requirements.txt` (installed by `make`: NumPy, SciPy, pytest, KLayout's Python module, Matplotlib and Pillow), and `signoff`, the sign-off tool that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic and netgen, OpenROAD-flow-scripts in `$FLOW_HOME` (with OpenROAD, Yosys and KLayout), the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3 with its `venv` module, and `signoff`, the sign-off tool that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. The Python packages in `requirements.txt` (NumPy, SciPy, pytest, KLayout's Python module, Matplotlib and Pillow) are installed by `make venv` into a virtual environment in `build/venv`, because a system Python may refuse `pip install`. The Makefile and `.ci/run` put its `bin/` first on PATH, so signoff's post-processing, command benches and fault builds run in it too.
 
 On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make link` | draws the slice core, builds the controller for d_cosim and runs the main job: the whole macro, with its slices extracted from the layout, and rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
-| `make test` | installs the Python packages, draws the slice core and runs the tests that CI runs (`pytest`) |
+| `make link` | makes the virtual environment, draws the slice, builds the controller for d_cosim and runs the main job: the whole macro, with its slices extracted from the layout, and rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
+| `make test` | makes the virtual environment, draws the slice and runs the tests that CI runs (`pytest`) |
 
-`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench, and `make signoff` both sign-off runs. `make layout` writes the core's GDS to `build/layout/`, and `make layout-plot` redraws `doc/slice_core.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted core, because the core's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` draws the core, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, runs `make window` and `make datasheet`, and prints the pending list.
+SET_UP_RECORD
+
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` both sign-off runs. `make layout` writes the slice's and the ladder's GDS to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, runs `make window` and `make datasheet`, and prints the pending list.
 
 ## Layout
 
-`slice_core`, the fast part of one slice, is drawn by `layout/slice_core.py` with klayout.db from the kit's layers: four precharge gates, both StrongARMs with their buffer chains, SR latches and kick-cancelling dummies, the self-setting gate, the header with its decap, and the two replica plates. It is 64 by 102 um (6,556 um2), and every port is labelled on metal in the top cell. `rx_slice` is wiring only: the ladder, which stays a schematic block with its MIM decoupling, the core and a 5 fF estimate of the pad's route. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches. `make layout-plot` draws `doc/slice_core.png`.
+`rx_slice`, one pad's receiver, is one drawn cell. `layout/rx_slice.py` draws `slice_core` with `layout/slice_core.py` and the ladder with `layout/ladder.py` in the same run, places the ladder below the core and wires them, all with klayout.db from the kit's layers. The core holds four precharge gates, both StrongARMs with their buffer chains, SR latches and kick-cancelling dummies, the self-setting gate, the header with its decap, and the two replica plates. The ladder holds the string, the fast path, the power-down switch and foot, and the three MIMs on the taps. The slice is 106.5 by 152.2 um (16,197 um2 by signoff's LVS figure), the core 64.0 by 101.4 um and the ladder 106.5 by 47.8 um. Every port of `rx_slice` is labelled on metal in the top cell, and vhi, vmid and vlo carry plain labels on their routes, so that the benches and the model probe them by name. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches, and the plate joins the slice at a 2 um met5 landing on the pad's axis. `make layout-plot` draws `doc/rx_slice.png`.
 
 | Part | How it is drawn |
 |---|---|
@@ -104,21 +106,25 @@ On a fresh machine these two commands do all the set-up:
 | kick-cancelling dummies | one 4/0.5 um nMOS for each amplifier input in a row beside the precharge gates, drain and source on the clock, each input's gate reached by a spur from its route |
 | precharge nMOS | isolated p-wells in one deep n-well tied to vdda, one p-well for each of vhi, vmid and vlo; each pMOS in an n-well tied to its tap |
 | replicas | met4 plates over clear field under a met5 lid tied to vssa, so they share the pad plate's dielectric and no sensor electrode reaches them |
+| ladder string | one row of 42 res_high_po bars 0.69 by 12.15 um at a 2.5 um pitch: a vssa dummy at each end, the fast path's four bars inside them, the two tap bars side by side at the centre and the upper and lower halves interleaved about them, so that a linear gradient along the row leaves vmid and the mean spacing in place |
+| ladder switches | the fast path's 288/0.25 um pMOS (36 fingers) and 39.6/0.15 um nMOS (12 fingers) with their drivers in rows under the string; the power-down pMOS and the foot beside the string's ends |
+| tap decoupling | three 24 by 24 um MIMs over the row, their bottom plates one met3 sheet on vssa that also shields the string, their top plates on met4 |
+| taps to the core | straight met4 runs from the ladder's top edge into the precharge gates' tap ports, below the core's clock, `pre` and replica routes; vssa, vdda and `pd` cross the gap on met3 tracks |
 
-The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. `make replica` on commit e29f925 (extracted, tt) gives a pad node of 269.41 fF and replica nodes of 134.64 and 134.66 fF, ratios of 0.9995 and 0.9996; the dummies' gates add about 17 fF to each input while the clock is low, so the 100 mV coupling capacitor is 16.84 fF (`make coupling`, in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (119 devices by netgen's count, 13 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS. In the link run folder of the CI run named under Results, at ff_hot, `cells.spice` holds slice_core as extracted by Magic and `run.sp` holds no schematic copy of it.
+The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. The drawn slice lost the 5 fF estimate of the pad's route, which the met5 landing replaces with far less, so the pad node fell from 269.41 to 265.14 fF and the plates were trimmed again, from 40.8 and 40.65 um to 39.7 and 39.5 um high (design notes). `make replica` on the drawn slice of commit 9fda622 (extracted, tt) then gives a pad node of 264.86 fF and replica nodes of 132.35 and 132.37 fF, ratios of 0.9994 and 0.9995. The dummies' gates add about 17 fF to each input while the clock is low, and `make coupling` on the same slice sizes the 100 mV coupling capacitor at 16.56 fF and the 75 mV one at 12.21 fF (in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (134 devices by netgen's count after parallel fingers are merged, 11 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS. FOLDER_RECORD
 
-The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the core in Magic's `ngspice(hrhc)` and `ngspice(lrlc)` styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-23 on commit e29f925 (extracted, 12 runs, 1.5 CPU-min) gave:
+The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the slice in Magic's `ngspice(hrhc)` (high) and `ngspice(lrlc)` (low) styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-23 on the drawn slice of commit 9fda622 (extracted, 12 runs, 1.8 CPU-min) gave:
 
 | Extraction | Supply | Replica ratio, hi and lo | trip_up | trip_dn |
 |---|---|---|---|---|
 | typical | 1.62 V | 1.000, 0.999 | 47.6 mV | 48.6 mV |
 | typical | 1.98 V | 0.999, 1.000 | 60.6 mV | 57.8 mV |
-| high | 1.62 V | 0.995, 0.993 | 46.9 mV | 46.9 mV |
-| high | 1.98 V | 0.994, 0.994 | 59.5 mV | 56.6 mV |
-| low | 1.62 V | 0.987, 0.984 | 47.2 mV | 49.5 mV |
-| low | 1.98 V | 0.985, 0.986 | 62.1 mV | 57.5 mV |
+| high | 1.62 V | 0.987, 0.985 | 46.7 mV | 47.2 mV |
+| high | 1.98 V | 0.986, 0.986 | 59.6 mV | 57.2 mV |
+| low | 1.62 V | 0.993, 0.990 | 47.4 mV | 48.6 mV |
+| low | 1.98 V | 0.991, 0.992 | 62.4 mV | 57.8 mV |
 
-Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.7 mV. The ratio falls a little in both variants because part of the pad node (the coupling capacitor and the gates) does not move with the tables.
+Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.8 mV. The ratio falls in both variants because part of the pad node (the coupling capacitor and the gates) does not move with the tables. On the drawn core with the schematic ladder (commit e29f925) the ratios were 0.995 and 0.993 in the high variant and 0.987 and 0.984 in the low one, and the trip points moved by at most 1.7 mV.
 
 ## Sensing window and crossings
 
@@ -132,23 +138,23 @@ A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds 
 
 An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
 
-`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`. The run of 2026-12-23 on commit 1105041 simulated the extracted core (25 runs, 5 CPU-min) and wrote `build/crossings/crossings.csv`.
+`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's testbench runs on the ladder as `signoff extract` writes it from its layout (`benches/blocks/drawn.toml`). The run of 2026-12-23 on the drawn slice of commit 9fda622 (25 runs, 5.7 CPU-min) wrote `build/crossings/crossings.csv`.
 
 | Block (testbench) | ss hot | ff cold | ff 1.62 V hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
-| ladder (`ladder_tb`) | 3 failures | 2 failures | 2 failures | 2 failures | 3 failures |
+| ladder (`ladder_tb`), extracted | 3 failures | 2 failures | 2 failures | 2 failures | 3 failures |
 | strongarm (`strongarm_tb`) | pass | pass | pass | pass | pass |
 | and_tree (`and_tree_tb`) | pass | pass | pass | pass | pass |
 | slice (`slice_step`), extracted | 0 errors | 0 errors | 0 errors | 0 errors | 0 errors |
-| macro (`step`), extracted, delay | 0 errors, 3.22 ns | 0 errors, 1.18 ns | 0 errors, 2.02 ns | 0 errors, 5.54 ns | 0 errors, 1.25 ns |
+| macro (`step`), extracted, delay | 0 errors, 3.23 ns | 0 errors, 1.18 ns | 0 errors, 2.03 ns | 0 errors, 5.63 ns | 0 errors, 1.25 ns |
 
-The ladder misses its two open budgets at every crossing: the vmid residual is 4.5 to 5.4 mV against 2 mV, and the taps are 10.7 to 30.9 mV from final 150 ns after the release against 1 mV. At ss hot and at ff with high passives the taps are also 1.83 and 1.85 mV from final 100 ns after the release. Both budgets stay on the pending list with these figures. The AND tree's clock rail sagged under its limit at four crossings once the dummies loaded the clock, and passes everywhere with twice the decoupling (design notes). Before the dummies the macro's delay at ss with low passives was 9.56 ns (commit f91dba8), and an earlier run on the schematic gave macro delays of 1.09 to 6.29 ns.
+The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The AND tree's clock rail sagged under its limit at four crossings once the dummies loaded the clock, and passes everywhere with twice the decoupling (design notes). With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
 
 ## Model of errors and noise
 
-The bit error rate cannot be simulated, so it comes from a model whose parameters are block runs at the same corner. `mikpad/model.py` holds its equations, and the `model` bench (`scripts/model.py`) is a command bench that signoff runs at tt, ss_cold and ff_hot on its cells ladder, slice_core (extracted) and and_tree. At each corner it runs, in its own folder:
+The bit error rate cannot be simulated, so it comes from a model whose parameters are block runs at the same corner. `mikpad/model.py` holds its equations, and the `model` bench (`scripts/model.py`) is a command bench that signoff runs at tt, ss_cold and ff_hot on its cells rx_slice (extracted) and and_tree. Each of its decks includes signoff's header and netlist before any file under `circuits/`, and ngspice keeps the first definition of a subcircuit, so the schematic copies that the decks' own includes bring are ignored (the log of every slice and macro deck in the model's tt run folder of commit 9fda622 says "redefinition of .subckt rx_slice, ignored", and its `cells.spice` holds rx_slice as extracted by Magic). At each corner it runs, in its own folder:
 
-- an operating point of the ladder for the tap spacing (`benches/model/ladder_op.sp`);
+- the tap spacing, read on the extracted slice's vhi, vmid and vlo after 2 us with `preset` high (`benches/model/ladder_op.sp`);
 - ten mismatch samples of one slice, each the trip bench's own search after a self-set cycle, with the window widened to 150 mV so that a trip beyond the step is a figure and not a failed run. Mismatch is off in signoff's header for a row without samples, so each sample runs under a copy of the header with the kit's mismatch switch on and its seed set to 1 to 10;
 - .noise of the pad and both replica nodes held on their taps by the precharge gates (the noise sampled when `pre` falls), and of the StrongARM's input pair and tail at their evaluation bias up to 2 GHz (`benches/model/pad_noise.sp`, `front_noise.sp`);
 - at tt only, a bisection of the nominal macro's step with all four pads stepped together (`benches/model/macro_step.sp`).
