@@ -111,7 +111,9 @@ SET_UP_RECORD
 | tap decoupling | three 24 by 24 um MIMs over the row, their bottom plates one met3 sheet on vssa that also shields the string, their top plates on met4 |
 | taps to the core | straight met4 runs from the ladder's top edge into the precharge gates' tap ports, below the core's clock, `pre` and replica routes; vssa, vdda and `pd` cross the gap on met3 tracks |
 
-The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. The drawn slice lost the 5 fF estimate of the pad's route, which the met5 landing replaces with far less, so the pad node fell from 269.41 to 265.14 fF and the plates were trimmed again, from 40.8 and 40.65 um to 39.7 and 39.5 um high (design notes). `make replica` on the drawn slice of commit 9fda622 (extracted, tt) then gives a pad node of 264.86 fF and replica nodes of 132.35 and 132.37 fF, ratios of 0.9994 and 0.9995. The dummies' gates add about 17 fF to each input while the clock is low, and `make coupling` on the same slice sizes the 100 mV coupling capacitor at 16.56 fF and the 75 mV one at 12.21 fF (in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (134 devices by netgen's count after parallel fingers are merged, 11 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS. FOLDER_RECORD
+The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. The drawn slice lost the 5 fF estimate of the pad's route, which the met5 landing replaces with far less, so the pad node fell from 269.41 to 265.14 fF and the plates were trimmed again, from 40.8 and 40.65 um to 39.7 and 39.5 um high (design notes). `make replica` on the drawn slice of commit 9fda622 (extracted, tt) then gives a pad node of 264.86 fF and replica nodes of 132.35 and 132.37 fF, ratios of 0.9994 and 0.9995. The dummies' gates add about 17 fF to each input while the clock is low, and `make coupling` on the same slice sizes the 100 mV coupling capacitor at 16.56 fF and the 75 mV one at 12.21 fF (in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (134 devices by netgen's count after parallel fingers are merged, 11 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
+
+In the `signoff sim` run folders of commit 9fda622 for `link` at tt (`signoff/mikpad_rx.toml`) and `slice_step` at tt (`signoff/rx_slice.toml`), `cells.spice` holds rx_slice as extracted by Magic and `run.sp` holds no schematic copy of rx_slice. `run.sp` still holds the schematic subcircuits `ladder` and `slice_core`, which the decks' own includes bring and which nothing instantiates, because the extracted slice is flat.
 
 The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the slice in Magic's `ngspice(hrhc)` (high) and `ngspice(lrlc)` (low) styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-23 on the drawn slice of commit 9fda622 (extracted, 12 runs, 1.8 CPU-min) gave:
 
