@@ -27,37 +27,37 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 826b7a6 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core in every run is extracted from its layout (Magic, capacitance only); the ladder and the AND tree are schematics with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 826b7a6 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. Each slice in every run, ladder and core together, is extracted from its layout (Magic, capacitance only); the AND tree is a schematic with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted core | met |
-| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted core | met |
-| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted core | met |
-| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 36.2 to 72.5 mV | 72.5 mV at ff_hot, 1.98 V | extracted core | met |
-| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 37.8 to 69.6 mV | 69.6 mV at ss_cold, 1.98 V | extracted core | met |
-| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted core | met |
-| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 5.70 ns | ss_cold | extracted core | met |
-| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted core | met |
-| `pd_current`: analog supply current in power-down | at most 100 nA | 1.20 nA | ff_hot | extracted core | met |
-| `active_power`: analog active power at 10 MHz | at most 140 uW | 128.2 uW | tt | extracted core | met |
-| `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted core | met |
-| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -3180 | ff_hot | model, from runs of the extracted core | met |
+| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted slice | met |
+| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted slice | met |
+| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted slice | met |
+| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 36.2 to 72.5 mV | 72.5 mV at ff_hot, 1.98 V | extracted slice | met |
+| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 37.8 to 69.6 mV | 69.6 mV at ss_cold, 1.98 V | extracted slice | met |
+| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted slice | met |
+| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 5.70 ns | ss_cold | extracted slice | met |
+| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted slice | met |
+| `pd_current`: analog supply current in power-down | at most 100 nA | 1.20 nA | ff_hot | extracted slice | met |
+| `active_power`: analog active power at 10 MHz | at most 140 uW | 128.2 uW | tt | extracted slice | met |
+| `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted slice | met |
+| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -3180 | ff_hot | model, from runs of the extracted slice | met |
 | `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 2.14 mV | tt | model against the extracted macro | met |
 | `ctrl_bench`: controller's self-checking bench | 0 failures | 0 failures | Icarus, 3,233 cycles | RTL | met |
 | `ctrl_reset`: unknown outputs after reset | 0 outputs | 0 outputs | Icarus, 300 power-up cases | RTL | met |
 | `flow_violations`: routing and antenna violations | 0 | 0 | routed rx_ctrl | routed layout | met |
 | `flow_setup_slack`: worst setup slack, 5% derate | at least 0 ns | 7.53 ns | ss_n40C_1v60 | routed layout, extracted RC | met |
 | `flow_hold_slack`: worst hold slack, 5% derate | at least 0 ns | 0.25 ns | ff_n40C_1v95 | routed layout, extracted RC | met |
-| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted core | met |
-| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted core | missed |
+| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted slice | met |
+| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted slice | missed |
 | `ctrl_leakage` (stretch): controller leakage | reported | 750.5 nW | ff_100C_1v95 | routed layout | reported |
 
 The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge.
 
 The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brings it to 5.70 ns at the cost of 6 uW and 1.2 mV on the highest UP trip point. The four attempts are in the design notes.
 
-The pending list (`signoff/pending`) holds what is not yet met or not yet built, each with its reason, and a release refuses it: the ladder's layout, its two open budgets (fast path and vmid residual, under Sensing window and crossings) and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
+The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings) and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
 ## Ports
 
@@ -90,7 +90,7 @@ On a fresh machine these two commands do all the set-up:
 | `make link` | makes the virtual environment, draws the slice, builds the controller for d_cosim and runs the main job: the whole macro, with its slices extracted from the layout, and rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
 | `make test` | makes the virtual environment, draws the slice and runs the tests that CI runs (`pytest`) |
 
-SET_UP_RECORD
+Both commands were run on a clean clone of commit 2686463 with an empty HOME and PATH set to `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, so that the first `python3` was the system's own Python 3.13.5, which is marked externally managed and refuses `pip install`. `make test` made the virtual environment and passed 266 tests in 29.8 s, and `make link` then gave 0 bit errors and 128.2 uW at tt for the row `link_tt` in 259 s.
 
 `make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` both sign-off runs. `make layout` writes the slice's and the ladder's GDS to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, runs `make window` and `make datasheet`, and prints the pending list.
 
@@ -130,15 +130,15 @@ Every trip point stays within 25 to 75 mV, and the variants move them by at most
 
 ## Sensing window and crossings
 
-A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-23 on commit e29f925 simulated the extracted core without mismatch (144 runs, 12.4 CPU-min), and the `make window` of the CI run named under Results gave the same table to the nanosecond and the same delays to 0.1 ns.
+A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-23 on the drawn slice of commit 9fda622 simulated the extracted slice without mismatch (144 runs, 15.5 CPU-min).
 
 | Corner | Leads with every decision right | Worst decision delay in the window |
 |---|---|---|
-| tt | 41 to 1 ns | 1.20 ns |
-| ss_cold | 36 to 1 ns | 4.61 ns |
+| tt | 41 to 1 ns | 1.22 ns |
+| ss_cold | 36 to 1 ns | 4.65 ns |
 | ff_hot | 43 to 1 ns | 0.69 ns |
 
-An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
+An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. The drawn core with the schematic ladder gave the same leads and delays within 0.04 ns (commit e29f925). Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
 
 `make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's testbench runs on the ladder as `signoff extract` writes it from its layout (`benches/blocks/drawn.toml`). The run of 2026-12-23 on the drawn slice of commit 9fda622 (25 runs, 5.7 CPU-min) wrote `build/crossings/crossings.csv`.
 
@@ -216,10 +216,10 @@ The whole `.ci/run` on a clean clone of commit 826b7a6 with an empty HOME took 1
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: ladder, precharge, strongarm, sr_latch, slice_core, rx_slice, and_tree, rx_macro |
-| `layout/` | the klayout.db script that draws slice_core, with its sub-cells and drawing helpers |
+| `layout/` | the klayout.db scripts that draw rx_slice, its ladder and slice_core, with their sub-cells and drawing helpers |
 | `rtl/` | rx_ctrl.sv, the receive controller, and in `rtl/tb/` its self-checking bench, the behavioural macro and the reset test |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for rx_ctrl, and the timing script |
-| `benches/` | specification benches, the model's decks in `benches/model/`, block testbenches, the generated stimulus and coupling files, and the configurations of the sizing, crossings and variants runs |
+| `benches/` | specification benches, the model's decks in `benches/model/`, block testbenches, the generated stimulus and coupling files, and the configurations of the sizing, crossings and variants runs and of the drawn ladder's extraction |
 | `mikpad/` | Python measurements (LFSR, bit and wake figures, waveform reader), the model's equations and the stimulus generator |
 | `scripts/` | command-line entries for the stimulus, the coupling sizing, block corners, the window, the crossings, the extraction variants, the model, controller and flow benches, and the datasheet's curves |
 | `signoff/` | configurations, the locked limits and the pending list |
