@@ -77,7 +77,7 @@ Operating conditions
 
 The specification's corners are tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance). The trip-point and false-edge rows also run each corner at 1.62 V and 1.98 V.
 
-With the plate, the slice's extracted gates and wiring and the 100 mV bench's coupling capacitor of 16.84 fF, the pad node is 269.4 fF at tt (commit e29f925). The replica nodes hold half of it, 134.6 fF each.
+With the plate, the slice's extracted gates and wiring and the 100 mV bench's coupling capacitor of 16.56 fF, the pad node is 264.9 fF at tt (``make replica`` on commit 9fda622). The replica nodes hold half of it, 132.4 fF each.
 
 The ladder is ratiometric, so the tap spacing follows the supply: 45 mV at 1.62 V and 55 mV at 1.98 V. The trip points lie near 46 mV at 1.62 V and near 58 mV at 1.98 V.
 
@@ -95,7 +95,7 @@ Times are given from the rising edge of ``clk``.
    * - 0 ns
      - ``clk`` rises, the amplifiers start to integrate, pads and replicas float
    * - at most 8 ns
-     - ``up`` or ``dn`` valid at the AND-tree output (5.70 ns at ss_cold, extracted core)
+     - ``up`` or ``dn`` valid at the AND-tree output (5.78 ns at ss_cold, extracted slice)
    * - after both decisions
      - each slice precharges its pad and replicas
    * - 50 ns
@@ -112,7 +112,7 @@ An UP sets ``data``, a DN clears it, and a cycle with both sets ``err`` and hold
 Sensing window
 --------------
 
-A pad sees a sensor edge only after its precharge pulse has ended, some nanoseconds after the falling clock edge. The lead below is counted from the start of the sensor's 2 ns ramp to the rising edge that judges it. ``make window`` swept it from 48 to 1 ns in 1 ns steps on one slice without mismatch (commit e29f925, extracted core).
+A pad sees a sensor edge only after its precharge pulse has ended, some nanoseconds after the falling clock edge. The lead below is counted from the start of the sensor's 2 ns ramp to the rising edge that judges it. ``make window`` swept it from 48 to 1 ns in 1 ns steps on one slice without mismatch (commit 9fda622, extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -123,10 +123,10 @@ A pad sees a sensor edge only after its precharge pulse has ended, some nanoseco
      - Worst decision delay in the window
    * - tt
      - 41 to 1 ns
-     - 1.20 ns
+     - 1.22 ns
    * - ss_cold
      - 36 to 1 ns
-     - 4.61 ns
+     - 4.65 ns
    * - ff_hot
      - 43 to 1 ns
      - 0.69 ns
@@ -136,7 +136,7 @@ An edge must therefore arrive at least 9, 14 and 7 ns after the falling clock ed
 Specification
 -------------
 
-Every figure comes from the whole CI run on a clean clone of commit 826b7a6. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. The slice core is extracted from its layout (Magic, capacitance only) in every run, and the ladder and the AND tree are schematics. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn core by the analog configuration. Both configurations ended SIGNOFF PASS.
+Every figure comes from the whole CI run on a clean clone of commit a908e53. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. Each slice, ladder and core together, is extracted from its layout (Magic, capacitance only) in every run, and the AND tree is a schematic. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice by the analog configuration. Both configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -152,160 +152,160 @@ Every figure comes from the whole CI run on a clean clone of commit 826b7a6. The
      - 0 bits
      - 0 bits
      - tt
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``link``: 60 LFSR bits recovered, every corner
      - 0 bits
      - 0 bits
      - tt, ss_cold, ff_hot
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``step_100mv``: +-100 mV pad step detected with its direction
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``trip_up``: UP trip point above VDD/2, mean +-3 sigma
      - 25 to 75 mV
-     - 36.2 to 72.5 mV
-     - 72.5 mV at ff_hot, 1.98 V
-     - CI, 826b7a6
-     - extracted core, met
+     - 33.0 to 73.2 mV
+     - 73.2 mV at ff_hot, 1.98 V
+     - CI, a908e53
+     - extracted slice, met
    * - ``trip_dn``: DN trip point below VDD/2, mean +-3 sigma
      - 25 to 75 mV
-     - 37.8 to 69.6 mV
-     - 69.6 mV at ss_cold, 1.98 V
-     - CI, 826b7a6
-     - extracted core, met
+     - 37.7 to 69.2 mV
+     - 69.2 mV at ss_cold, 1.98 V
+     - CI, a908e53
+     - extracted slice, met
    * - ``false_edges``: false UP or DN over 60 idle cycles
      - 0 edges
      - 0 edges
      - every corner, 1.62 and 1.98 V, 2 samples each
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``delay``: sense clock edge to valid UP/DN
      - at most 8 ns
-     - 5.70 ns
+     - 5.78 ns
      - ss_cold
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``wake``: power-down release to the first correct bit
      - at most 500 ns
      - 440.7 ns
      - ss_cold, worst of four release cases
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``pd_current``: analog supply current in power-down
      - at most 100 nA
-     - 1.20 nA
+     - 4.09 nA
      - ff_hot
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``active_power``: analog active power at 10 MHz
      - at most 140 uW
      - 128.2 uW
      - tt
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``slice_step``: +-100 mV step on one slice
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``ber``: log10 of the bit error rate at a 100 mV step
      - at most -9
-     - -3180
+     - -2121
      - ff_hot
-     - CI, 826b7a6
-     - model from runs of the extracted core, met
+     - CI, a908e53
+     - model from runs of the extracted slice, met
    * - ``model_agreement``: 50% detection step, model against transistors
      - at most 10 mV
-     - 2.14 mV
+     - 0.93 mV
      - tt
-     - CI, 826b7a6
+     - CI, a908e53
      - model against the extracted macro, met
    * - ``ctrl_bench``: controller's self-checking bench
      - 0 failures
      - 0 failures
      - Icarus, 3,233 cycles
-     - CI, 826b7a6
+     - CI, a908e53
      - RTL, met
    * - ``ctrl_reset``: unknown outputs after reset
      - 0 outputs
      - 0 outputs
      - Icarus, 300 power-up cases
-     - CI, 826b7a6
+     - CI, a908e53
      - RTL, met
    * - ``flow_violations``: routing and antenna violations
      - 0
      - 0
      - routed rx_ctrl
-     - CI, 826b7a6
+     - CI, a908e53
      - routed layout, met
    * - ``flow_setup_slack``: worst setup slack, 5% derate
      - at least 0 ns
      - 7.53 ns
      - ss_n40C_1v60
-     - CI, 826b7a6
+     - CI, a908e53
      - routed layout, met
    * - ``flow_hold_slack``: worst hold slack, 5% derate
      - at least 0 ns
      - 0.25 ns
      - ff_n40C_1v95
-     - CI, 826b7a6
+     - CI, a908e53
      - routed layout, met
    * - ``step_75mv`` (stretch): +-75 mV step, no mismatch
      - 0 errors
      - 0 errors
      - every corner
-     - CI, 826b7a6
-     - extracted core, met
+     - CI, a908e53
+     - extracted slice, met
    * - ``wake_250ns`` (stretch)
      - at most 250 ns
      - 440.7 ns
      - ss_cold
-     - CI, 826b7a6
-     - extracted core, missed
+     - CI, a908e53
+     - extracted slice, missed
    * - ``ctrl_leakage`` (stretch): controller leakage from the cell library
      - reported
      - 750.5 nW
      - ff_100C_1v95
-     - CI, 826b7a6
+     - CI, a908e53
      - routed layout, reported
 
 Bit error rate
 --------------
 
-The bit error rate comes from the model of errors and noise, whose inputs are block runs at each corner: the ladder's tap spacing from an operating point, each amplifier's offset mean and sigma from ten mismatch samples of one slice (the trip bench's search, seeds 1 to 10), and the noise of the pad, the replicas and the StrongARM's input pair from .noise. A cycle with a 100 mV step on every pad is lost when every pad's facing amplifier misses the step at its 3-sigma highest threshold, or when one pad's opposite amplifier fires at its 3-sigma lowest threshold. ngspice's devices are silent in transient and .noise is a small-signal analysis, so the noise is an estimate.
+The bit error rate comes from the model of errors and noise, whose inputs are block runs at each corner: the tap spacing read on the extracted slice's taps, each amplifier's offset mean and sigma from ten mismatch samples of one slice (the trip bench's search, seeds 1 to 10), and the noise of the pad, the replicas and the StrongARM's input pair from .noise. A cycle with a 100 mV step on every pad is lost when every pad's facing amplifier misses the step at its 3-sigma highest threshold, or when one pad's opposite amplifier fires at its 3-sigma lowest threshold. ngspice's devices are silent in transient and .noise is a small-signal analysis, so the noise is an estimate.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (model, CI on 826b7a6)
+   * - Figure (model, CI on a908e53)
      - tt
      - ss_cold
      - ff_hot
    * - tap spacing
-     - 49.70 mV
+     - 49.69 mV
      - 44.71 mV
      - 54.66 mV
    * - worst threshold, UP and DN
-     - 60.1, 63.9 mV
-     - 48.9, 58.6 mV
-     - 70.9, 65.7 mV
+     - 64.8, 66.6 mV
+     - 55.3, 61.4 mV
+     - 76.2, 66.9 mV
    * - noise estimate per amplifier
-     - 0.458 mV
+     - 0.459 mV
      - 0.455 mV
-     - 0.481 mV
+     - 0.482 mV
    * - log10 of the bit error rate
-     - -5418
-     - -7169
-     - -3180
+     - -4611
+     - -6244
+     - -2121
 
-At tt the model's 50% detection step of the four-pad OR is 52.38 mV for UP and 52.97 mV for DN, against 54.52 and 53.60 mV for the nominal transistor macro.
+At tt the model's 50% detection step of the four-pad OR is 53.61 mV for UP and 52.88 mV for DN, against 54.54 and 53.62 mV for the nominal transistor macro.
 
 Receive controller
 ------------------
@@ -316,7 +316,7 @@ rx_ctrl is placed and routed by the stock OpenROAD flow for sky130_fd_sc_hd in a
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (routed layout, CI on 826b7a6)
+   * - Figure (routed layout, CI on a908e53)
      - ss_n40C_1v60
      - ff_n40C_1v95
      - ff_100C_1v95
@@ -445,24 +445,24 @@ The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst c
 Figures
 -------
 
-The figures below were drawn by that CI run. ``make datasheet`` draws them from the last whole ``signoff run signoff/mikpad_rx.toml`` (whose run folders lie in ``build/signoff/mikpad_rx/spec/BENCH/POINT/``), from the table that ``make window`` writes and from the layout script's own plot. It fails on any missing, empty or garbled input, and on any input older than the sources it depends on. Each figure names its input, the commit of the tree it was drawn from (marked when the tree had changes), and whether it comes from the extracted core or the schematic.
+The figures below were drawn by that CI run. ``make datasheet`` draws them from the last whole ``signoff run signoff/mikpad_rx.toml`` (whose run folders lie in ``build/signoff/mikpad_rx/spec/BENCH/POINT/``), from the table that ``make window`` writes and from the layout script's own plot. It fails on any missing, empty or garbled input, and on any input older than the sources it depends on. Each figure names its input, the commit of the tree it was drawn from (marked when the tree had changes), and whether it comes from the extracted slice or the schematic.
 
 .. figure:: figures/trip_points.png
 
-   Trip points of the UP and DN amplifiers at each corner and supply: each of the 30 mismatch samples, their mean, and mean +-3 sigma, against the limits of 25 and 75 mV. From the trip bench's logs, extracted core.
+   Trip points of the UP and DN amplifiers at each corner and supply: each of the 30 mismatch samples, their mean, and mean +-3 sigma, against the limits of 25 and 75 mV. From the trip bench's logs, extracted slice.
 
 .. figure:: figures/window.png
 
-   Detection against the lead of the sensor edge ahead of the judging clock edge at tt, ss_cold and ff_hot, with the leads at which every decision is right shaded, and the slice's decision delay at those leads. From the window table, extracted core.
+   Detection against the lead of the sensor edge ahead of the judging clock edge at tt, ss_cold and ff_hot, with the leads at which every decision is right shaded, and the slice's decision delay at those leads. From the window table, extracted slice.
 
 .. figure:: figures/wake.png
 
-   The first wake-up of the wake bench at tt: ``sleep`` released 10 ns after a rising edge, the first sensor edge after ``ready``, and ``data`` and ``valid`` on the falling edge that carries the first valid bit. From the wake deck's waveforms, extracted core.
+   The first wake-up of the wake bench at tt: ``sleep`` released 10 ns after a rising edge, the first sensor edge after ``ready``, and ``data`` and ``valid`` on the falling edge that carries the first valid bit. From the wake deck's waveforms, extracted slice.
 
 .. figure:: figures/link.png
 
-   Two cycles of the link bench at tt: an UP decision sets ``data`` on the next falling edge, and a DN decision clears it. From the link deck's waveforms, extracted core.
+   Two cycles of the link bench at tt: an UP decision sets ``data`` on the next falling edge, and a DN decision clears it. From the link deck's waveforms, extracted slice.
 
 .. figure:: figures/rx_slice.png
 
-   The drawn slice core, 64 by 102 um, plotted by the layout script from the same drawing as the GDS that every sign-off run extracts.
+   The drawn slice, 106.5 by 152.2 um, plotted by the layout script from the same drawing as the GDS that every sign-off run extracts.

@@ -27,23 +27,23 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 826b7a6 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. Each slice in every run, ladder and core together, is extracted from its layout (Magic, capacitance only); the AND tree is a schematic with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit a908e53 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. Each slice in every run, ladder and core together, is extracted from its layout (Magic, capacitance only); the AND tree is a schematic with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted slice | met |
 | `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted slice | met |
 | `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted slice | met |
-| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 36.2 to 72.5 mV | 72.5 mV at ff_hot, 1.98 V | extracted slice | met |
-| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 37.8 to 69.6 mV | 69.6 mV at ss_cold, 1.98 V | extracted slice | met |
+| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 33.0 to 73.2 mV | 73.2 mV at ff_hot, 1.98 V | extracted slice | met |
+| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 37.7 to 69.2 mV | 69.2 mV at ss_cold, 1.98 V | extracted slice | met |
 | `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted slice | met |
-| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 5.70 ns | ss_cold | extracted slice | met |
+| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 5.78 ns | ss_cold | extracted slice | met |
 | `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted slice | met |
-| `pd_current`: analog supply current in power-down | at most 100 nA | 1.20 nA | ff_hot | extracted slice | met |
+| `pd_current`: analog supply current in power-down | at most 100 nA | 4.09 nA | ff_hot | extracted slice | met |
 | `active_power`: analog active power at 10 MHz | at most 140 uW | 128.2 uW | tt | extracted slice | met |
 | `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted slice | met |
-| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -3180 | ff_hot | model, from runs of the extracted slice | met |
-| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 2.14 mV | tt | model against the extracted macro | met |
+| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -2121 | ff_hot | model, from runs of the extracted slice | met |
+| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 0.93 mV | tt | model against the extracted macro | met |
 | `ctrl_bench`: controller's self-checking bench | 0 failures | 0 failures | Icarus, 3,233 cycles | RTL | met |
 | `ctrl_reset`: unknown outputs after reset | 0 outputs | 0 outputs | Icarus, 300 power-up cases | RTL | met |
 | `flow_violations`: routing and antenna violations | 0 | 0 | routed rx_ctrl | routed layout | met |
@@ -53,9 +53,9 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit 826
 | `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted slice | missed |
 | `ctrl_leakage` (stretch): controller leakage | reported | 750.5 nW | ff_100C_1v95 | routed layout | reported |
 
-The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge.
+The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The power-down current rose from 1.20 nA with the schematic ladder (CI on commit 826b7a6) to 4.09 nA, because the kit's models let the drawn ladder's narrow driver fingers leak more per um than the schematic's single wide devices (design notes).
 
-The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brings it to 5.70 ns at the cost of 6 uW and 1.2 mV on the highest UP trip point. The four attempts are in the design notes.
+The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brought it to 5.70 ns at the cost of 6 uW and 1.2 mV on the highest UP trip point (5.78 ns on the drawn slice). The four attempts are in the design notes.
 
 The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings) and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
@@ -165,15 +165,15 @@ Each amplifier's threshold is the spacing plus its offset, and the 3-sigma worst
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tap spacing | 49.70 mV | 44.71 mV | 54.66 mV |
-| UP offset, mean and sigma | 3.14, 2.41 mV | -1.99, 2.05 mV | 7.45, 2.94 mV |
-| DN offset, mean and sigma | 3.73, 3.48 mV | 3.99, 3.32 mV | 0.71, 3.46 mV |
-| worst threshold, UP and DN | 60.1, 63.9 mV | 48.9, 58.6 mV | 70.9, 65.7 mV |
-| noise estimate per amplifier | 0.458 mV | 0.455 mV | 0.481 mV |
-| of which pad, replica, front end | 126, 170, 406 uV | 109, 145, 417 uV | 138, 186, 422 uV |
-| `ber_log10` | -5418 | -7169 | -3180 |
+| tap spacing | 49.69 mV | 44.71 mV | 54.66 mV |
+| UP offset, mean and sigma | 4.38, 3.56 mV | -0.93, 3.84 mV | 8.03, 4.51 mV |
+| DN offset, mean and sigma | 3.65, 4.43 mV | 3.54, 4.37 mV | 0.36, 3.97 mV |
+| worst threshold, UP and DN | 64.8, 66.6 mV | 55.3, 61.4 mV | 76.2, 66.9 mV |
+| noise estimate per amplifier | 0.459 mV | 0.455 mV | 0.482 mV |
+| of which pad, replica, front end | 127, 171, 406 uV | 110, 147, 417 uV | 139, 187, 422 uV |
+| `ber_log10` | -4611 | -6244 | -2121 |
 
-At tt the model's 50% step of the four-pad OR is 52.38 mV for UP and 52.97 mV for DN, and the nominal macro's bisection gives 54.52 and 53.60 mV, so `step50_error_mv` is 2.14 mV. The planted fault `tap_bars_long` draws the two tap bars around vmid twice as long, which takes the spacing to 99.7 mV at ff_hot. Its worst threshold then lies beyond the 100 mV step and `ber` rounds to 0 at tt and ff_hot, so the fault is caught in CI.
+At tt the model's 50% step of the four-pad OR is 53.61 mV for UP and 52.88 mV for DN, and the nominal macro's bisection gives 54.54 and 53.62 mV, so `step50_error_mv` is 0.93 mV. The seeds are those of the CI run of commit 826b7a6, but the extracted slice now holds the ladder's devices too, so each seed draws other values. These ten samples give wider offsets (UP sigma 3.56 to 4.51 mV against 2.05 to 2.94 mV), and `ber_log10` at ff_hot moved from -3180 to -2121. The planted fault `tap_bars_long` draws the two tap bars around vmid twice as long, which takes the spacing to 99.7 mV at ff_hot. Its worst threshold then lies beyond the 100 mV step and `ber` rounds to 0 at tt and ff_hot (-20.8 at ss_cold, where the spacing is 81.5 mV), so the fault is caught in CI.
 
 ## Receive controller
 
@@ -194,22 +194,22 @@ The worst setup path is `rst_n`'s recovery at the falling-edge flop of `valid`, 
 
 ## Benches and CPU time
 
-Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. Every transient runs with ngspice's trtol at 2 and steps of at most 1 ns, which keeps the figures within 0.02 ns and 0.03 mV of finer steps (design notes). The times below are the wall time of one run at ss_cold in the CI run named under Results, on the extracted core, with eight runs sharing the cores, read from the run folders' file times.
+Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. Every transient runs with ngspice's trtol at 2 and steps of at most 1 ns, which keeps the figures within 0.02 ns and 0.03 mV of finer steps (design notes). The times below are the wall time of one run at ss_cold in the CI run named under Results, on the extracted slice, with eight runs sharing the cores, read from the run folders' file times.
 
 | Bench | Circuit | Runs in CI | Wall time of one run at ss_cold in CI |
 |---|---|---|---|
-| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 4 to 5 s |
-| `idle` | rx_macro, 60 idle cycles | 12 | 139 to 168 s |
-| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 28 to 37 s |
-| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 208 s |
-| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 141 s |
-| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 6 s, at ff_hot, its only corner |
-| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 3 s |
-| `model` | ladder operating point, ten slice searches, three .noise runs, and at tt the macro's search | 3 (+3 for the planted fault) | 52 s (95 s at tt with the macro's search) |
+| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 6 to 7 s |
+| `idle` | rx_macro, 60 idle cycles | 12 | 160 to 176 s |
+| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 35 to 43 s |
+| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 263 s |
+| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 179 s |
+| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 8 s, at ff_hot, its only corner |
+| `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 4 s |
+| `model` | the slice's tap spacing, ten slice searches, three .noise runs, and at tt the macro's search | 3 (+3 for the planted fault) | 70 s (117 s at tt with the macro's search) |
 | `ctrl` | rx_ctrl in Icarus, the self-checking bench and the reset test | 1 (+1 for the planted fault) | 3 s, no corner |
-| `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 58 s, no corner (64 CPU-s on two cores) |
+| `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 52 s, no corner (57 CPU-s on two cores) |
 
-The whole `.ci/run` on a clean clone of commit 826b7a6 with an empty HOME took 19.3 min wall and 104.3 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs, with the model, the controller's benches and flow, three planted faults on `mikpad_rx`, `make window` and `make datasheet`. It passed 264 tests, ended SIGNOFF PASS on both configurations and drew the figures in `doc/figures/`. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
+The whole `.ci/run` on a clean clone of commit a908e53 with an empty HOME took 23.6 min wall and 125.9 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs, with the extracted slice in every run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one on `rx_slice`, `make window` and `make datasheet`. It passed 266 tests, ended SIGNOFF PASS on both configurations and drew the figures in `doc/figures/`. The extracted ladder adds 10 to 27% to the time of each macro run. The CI run of commit 826b7a6, with the schematic ladder, took 19.3 min wall and 104.3 CPU-min. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
 
 ## Repository
 
