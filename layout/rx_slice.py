@@ -32,16 +32,14 @@ def draw(layout):
     core_ports = slice_core.draw(core)
     taps = Drawing("ladder", layout)
     ladder_ports = ladder.draw(taps)
-    top = Drawing("rx_slice", layout)
-    d = top
+    d = Drawing("rx_slice", layout)
 
     # placement: the ladder's vmid stub under the core's vmid port
-    box = taps.cell.dbbox()
     dx = core_ports["vmid"][1] - ladder_ports["vmid"][1]
-    dy = core.cell.dbbox().bottom - GAP - box.top
-    place(top, core, 0, 0)
-    place(top, taps, dx, dy)
-    stub = {net: (x + dx, y + dy) for net, (layer, x, y) in ladder_ports.items()}
+    dy = core.cell.dbbox().bottom - GAP - taps.cell.dbbox().top
+    place(d, core, 0, 0)
+    place(d, taps, dx, dy)
+    stub = {net: (x + dx, y + dy) for net, (_, x, y) in ladder_ports.items()}
 
     # taps straight up on met4 into the core's tap ports
     for net in ("vhi", "vmid", "vlo"):
@@ -87,7 +85,6 @@ def draw(layout):
     d.port("met5", "pad", pad_x, LANDING_Y, LANDING)
     x, y = stub["fast"]
     d.port("met4", "fast", x, y, 0.6)
-    return top
 
 
 def main():
