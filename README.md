@@ -53,7 +53,7 @@ Every figure below comes from the whole `.ci/run` on a clean clone of commit a90
 | `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted slice | missed |
 | `ctrl_leakage` (stretch): controller leakage | reported | 750.5 nW | ff_100C_1v95 | routed layout | reported |
 
-The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The power-down current rose from 1.20 nA with the schematic ladder (CI on commit 826b7a6) to 4.09 nA, because the kit's models let the drawn ladder's narrow driver fingers leak more per um than the schematic's single wide devices (design notes).
+The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The power-down current rose from 1.20 nA with the schematic ladder (CI on commit 826b7a6) to 4.09 nA, because the kit's models let the drawn ladder's narrow driver fingers leak more per um than the schematic's single wide devices (design notes). The planted fault `ladder_switch_short` draws the ladder's power-down switch at the minimum length in both the schematic and `layout/ladder.py` and redraws `rx_slice.gds`; in the same CI run its `sleep` run drew 1,057 nA and failed `pd_current`.
 
 The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brought it to 5.70 ns at the cost of 6 uW and 1.2 mV on the highest UP trip point (5.78 ns on the drawn slice). The four attempts are in the design notes.
 
