@@ -145,6 +145,9 @@ Power-down current with the controls out of place
 Datasheet inputs at the slow and fast corners
    ``make datasheet`` stopped in the CI run of commit 5aadc78 at the first trip run of ff_hot, after both sign-off runs had passed. It took the corner from the first line of each run folder's deck and expected the corner's name there, while signoff writes the process, supply, temperature and passives (``* run at ff, 1.62 V, 85 C, res low, cap low``). Its test cases had been written in the expected form, not in signoff's, so every test passed. The reader now finds the specification's corner whose process, temperature and passives these are, and the test cases carry signoff's own lines.
 
+Controller bench under Icarus 12
+   With only the system's paths on PATH, ``make test`` took /usr/bin's Icarus 12, which refused the controller bench's whole-array assignments ("Assignment to an entire array or to an array slice is not yet supported"), and the bench's pytest case failed. The arrays are now assigned element by element, which Icarus 12 and 13 both build, with the same 0 failures.
+
 Model
 -----
 
