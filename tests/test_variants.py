@@ -28,8 +28,8 @@ def test_known_tables():
     assert capacitance_tables(TECH_TEXT) == {"default": (68.33, 82.82), "hrhc": (115.0, 109.69), "lrlc": (48.7, 70.26)}
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 def test_kit_tables():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit's Magic technology file cannot be read"
     with open(os.path.join(os.environ["PDK_ROOT"], TECH)) as handle:
         tables = capacitance_tables(handle.read())
     assert tables == {"default": (68.33, 82.82), "hrhc": (115.0, 109.69), "lrlc": (48.7, 70.26)}
