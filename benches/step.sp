@@ -32,7 +32,7 @@ vsensor3 sensor3 0 pwl(0 0 225n 0 227n 1.6 325n 1.6 327n 0 825n 0 827n 1.6 925n 
 set num_threads=1
 * trtol 2 with steps of at most 1 ns: within 0.02 ns and 0.03 mV of finer steps (design notes)
 option trtol=2
-save v(clk) v(up) v(dn)
+save v(clk) v(up) v(dn) v(pad0)
 tran 0.1n 1150n 0 1n
 
 * expected at the rising edges 250 ns to 1050 ns: 1 up, -1 down, 0 quiet
@@ -89,6 +89,16 @@ while k lt 9
   let k = k + 1
 end
 
+* pad 0's step with all four pads stepping, for the runs where the pad load is in doubt
+let pad_rest = -999
+let pad_stepped = -999
+meas tran pad_rest find v(pad0) at=224.7n
+meas tran pad_stepped find v(pad0) at=249.7n
+if pad_rest lt -900 or pad_stepped lt -900
+  let missing = missing + 1
+end
+let pad_step_mv = (pad_stepped - pad_rest)*1000
+
 if missing gt 0
   echo "step: $&missing measures found nothing"
   quit 1
@@ -96,6 +106,7 @@ end
 let delay_ns = worst_delay*1e9
 echo "step_errors = $&step_errors"
 echo "delay_ns = $&delay_ns"
+echo "pad_step_mv = $&pad_step_mv"
 .endc
 
 .end

@@ -66,6 +66,9 @@ BLOCKS = {
     "macro": ("step", {"step_errors": 0, "delay_ns": 8}, r"^edge .*$"),
 }
 
+# figures printed beside the judged ones; the macro's pad step shows that its pads carry their plates
+REPORTED = {"macro": ("pad_step_mv",)}
+
 # blocks that are drawn: the configuration that extracts them and the netlist it writes
 DRAWN = {"ladder": ("benches/blocks/drawn.toml", "build/extracted/ladder.spice")}
 
@@ -178,7 +181,7 @@ def measure(work, block, crossing):
     runner = run_signoff if block in SPECIFIED else run_testbench
     try:
         command, text, log = runner(work, block, crossing)
-        values = figures(text, limits)
+        values = figures(text, list(limits) + list(REPORTED.get(block, ())))
     except CrossingError as error:
         raise CrossingError(f"{block} at {crossing}: {error}")
     found = misses(text, pattern)
@@ -187,6 +190,9 @@ def measure(work, block, crossing):
         row = dict(base, run=command, figure=name, value=f"{values[name]:g}", limit=f"max {limit:g}",
                    result="pass" if values[name] <= limit else "fail", misses="; ".join(found))
         rows.append(row)
+    for name in REPORTED.get(block, ()):
+        rows.append(dict(base, run=command, figure=name, value=f"{values[name]:g}", limit="reported",
+                         result="reported", misses=""))
     if any(row["result"] == "pass" for row in rows if row["figure"] in ("failures", "step_errors")) and found:
         raise CrossingError(f"{block} at {crossing}: no errors counted but the log names misses, see {log}")
     return rows
@@ -228,7 +234,8 @@ def main():
 
     width = max(len(block) for block in args.blocks)
     for row in rows:
-        line = f"{row['block']:<{width}}  {row['crossing']:<15} {row['figure']} = {row['value']} ({row['limit']}) {row['result']}"
+        limit = "" if row["result"] == "reported" else f" ({row['limit']}) {row['result']}"
+        line = f"{row['block']:<{width}}  {row['crossing']:<15} {row['figure']} = {row['value']}{limit}"
         if row["result"] == "fail" and row["misses"]:
             line += f": {row['misses']}"
         print(line)

@@ -56,3 +56,10 @@ def test_drawn_block_runs_its_extracted_netlist():
 def test_drawn_block_needs_its_schematic_include():
     with pytest.raises(CrossingError):
         block_deck("strongarm", BLOCKS["ladder"][0], "/tmp/run/corner.spice", "/tmp/extracted/strongarm.spice")
+
+
+def test_macro_run_needs_its_pad_step():
+    names = ["step_errors", "delay_ns", "pad_step_mv"]
+    assert figures("step_errors = 0\ndelay_ns = 6.2\npad_step_mv = 101.5\n", names)["pad_step_mv"] == 101.5
+    with pytest.raises(CrossingError):
+        figures("step_errors = 0\ndelay_ns = 6.2\n", names)
