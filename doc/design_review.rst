@@ -167,5 +167,30 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - low
      - ngspice 45 keeps the first definition of a subcircuit, so every deck of the model includes signoff's header and netlist before any file under ``circuits/``. The model's cell list is ``rx_slice`` and ``and_tree``, and the ladder's spacing is read on the extracted slice's tap nodes.
      - ``model`` bench; the run folder read for the copy of ``rx_slice`` that ran, named in the README
+   * - R32
+     - The two ladder faults redraw only ``rx_slice.gds``. signoff plants a fault in a copy of the project with its build, so once ``rx_macro`` is listed with its layout the copy keeps the clean ``rx_macro.gds``, ``sleep`` reads about 4.09 nA instead of about 1,057 nA, and the faults check fails.
+     - high
+     - Every fault whose patch touches the ladder or the slice redraws both ``rx_slice.gds`` and ``rx_macro.gds``, and the macro's script draws its children in the same run and reads no prebuilt GDS.
+     - Not built yet: covered when the macro is drawn, by the ``ladder_switch_short`` and ``tap_bars_long`` faults in the CI run that first lists ``rx_macro`` with its layout. ``rx_macro`` stands on ``signoff/pending``.
+   * - R33
+     - The tree's one row has five mismatch samples, and a bench that printed only ``merge_errors = 0`` would be refused, because signoff refuses a sampled row whose samples all print the same values.
+     - high
+     - ``benches/tree_merge.sp`` prints the worst clock-to-output delay of ``up`` and ``dn`` and the lowest level of either dynamic node while its keeper holds it, beside the count.
+     - ``tree_merge`` row in ``signoff/and_tree.toml``
+   * - R34
+     - A crossings configuration that kept the schematic tree or macro would simulate other circuits than the rows do. Once the plates leave ``rx_macro.spice``, a schematic macro's pad node falls to about 92 fF and the 100 mV coupling capacitor gives about 290 mV.
+     - medium
+     - The crossings' configurations list the same drawn cells as the models configuration, ``make crossings`` runs the tree's testbench on the extracted tree, and every macro crossing run prints its pad step (``pad_step_mv`` of the ``step`` deck).
+     - ``make crossings``, recorded in the README. The macro part is covered when the macro is drawn.
+   * - R35
+     - With the spacing at 45 and 55 mV and 3 sigma of 11 to 13.5 mV, every trip point within 30 to 70 mV needs each amplifier's mean offset within +-(15 - 3 sigma) at every corner, about +-3.5 mV. The UP amplifier's mean spanned about 9 mV over the corners, so no fixed shift of the taps could reach the aim.
+     - medium
+     - The corner-dependent part of the offset is removed at its cause and not shifted, and the input pair grows only if sigma still stands in the way. The aim is stated per corner, and the specification's limits stay 25 to 75 mV.
+     - ``trip_up`` and ``trip_dn`` rows in CI; the trip runs with mismatch at the ff-cold and ss-hot crossings, recorded in the README
+   * - R36
+     - Mirroring the slices about both axes puts the plate cluster on the macro's centre, where the tree would have been. The tree's wake MIMs are contacted on met4, so a plate above them either shorts them through the shield or faces them across about 1.1 fF. Two 48 um plates 5 um apart over met4 extract at about 1.35 fF, over a 1 fF pad-to-pad budget.
+     - medium
+     - The tree sits beside the plate cluster on the vertical axis, never under it, with no met4 or met5 of a slice or of the tree inside the shield's square. The pad-to-pad budget is 1.5 fF for each adjacent pair.
+     - Not built yet: covered when the macro is drawn, by its extraction figures and LVS of ``rx_macro``. The tree is drawn with nothing on met5.
 
 A second reading of the plan against the specification raised three more cases. The first is R10 and the second is R11 above. The third, rows bound to the extracted slice held in a table that accepts schematics, is R12 and R17.
