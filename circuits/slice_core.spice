@@ -29,6 +29,10 @@ xpre_lo vsw vssa ref_lo vlo pre precharge
 * are interconnect with no device, so only the extracted core carries them.
 
 * amplifiers
+* The pad couples about 1 fF to each amplifier's reference-side drain (up's dn, dn's dp)
+* through a met2 plate between pad plates. Without it the UP offset moved from -1.2 to +7.6 mV
+* over the corners. Like the replicas it is interconnect with no device, so only the extracted
+* core carries it.
 xamp_up vsw vssa clk pad ref_hi up_p up_n strongarm
 xamp_dn vsw vssa clk ref_lo pad dn_p dn_n strongarm
 

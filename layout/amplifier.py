@@ -117,6 +117,11 @@ PLATE_WIDE = 1.6
 PORT_X = 5.6
 CLOCK_X = 6.2
 CLOCK_STUB_Y = 5.7
+# neutraliser: dn on met2 between pad plates on met1 and met3, beside in_a's bottom bar
+NEUTRAL_VIA_Y = 4.2
+NEUTRAL_DN = ((0.63, 2.57, 1.3, 3.63), (0.2, 3.63, 1.3, 5.5))
+NEUTRAL_PAD_LOW = ((0.3, 2.57, 1.3, 3.8), (0.3, 3.8, 0.875, 5.5))
+NEUTRAL_PAD = ((0.2, 2.4, 1.45, 5.7),)
 
 # cross-coupled pairs, B A A B: (left edge, nMOS strips, pMOS strips, gate). The b devices sit
 # outside here and the a devices outside in the input pair, so dp and dn each have one pair of
@@ -307,6 +312,14 @@ def draw_amplifier(drawing, x, y, mirror=False):
     # schematic's.
     for k, sign in ((0, -1), (3, 1)):
         _path(d, "met1", [(strip[(k, "dn")], DN_JOG_Y), (sign * DN_TRIM_X, DN_JOG_Y), (sign * DN_TRIM_X, DN_TRIM_TOP)], 0.17)
+
+    # neutraliser: about 1 fF from the pad to the reference side's drain, sized by simulation of the
+    # extracted slice so that the trip offsets stay flat over the corners. The plates stay clear of
+    # the tail riser and the in_b finger.
+    d.via(dn_x, NEUTRAL_VIA_Y, "met1", "met2", horizontal=False)
+    for layer, boxes in (("met2", NEUTRAL_DN), ("met1", NEUTRAL_PAD_LOW), ("met3", NEUTRAL_PAD)):
+        for box in boxes:
+            d.box(layer, *box)
 
     # reset devices
     reset_left = Row(d, "p", -1.995, RESET_Y, 1.0, RESET_L, ["ln", "vsw", "dp"], ["clk", "clk"],
