@@ -94,6 +94,23 @@ Power-down current of the drawn fingers
 First checks of the drawn ladder
    The ladder's first DRC run failed on contacts off the 5 nm grid in one substrate tap and on met3 too close to the MIMs. Both were moved, and DRC, LVS and extraction then passed.
 
+Trip window
+-----------
+
+Figures in this section are from the drawn and extracted slice through ``signoff sim`` of the ``trip`` bench at tt, ss_cold and ff_hot and at 1.62 and 1.98 V, without mismatch unless the entry says otherwise. The spacing is taken as the supply over 36 (45 and 55 mV), and an offset is the trip point less that spacing. Runs on a copy of the extracted netlist were made by editing ``cells.spice`` in a copy of each run folder and running ngspice on it.
+
+UP trip point at its ceiling
+   In the CI run of commit a908e53 the UP trip point reached 73.2 mV (mean + 3 sigma, ff_hot, 1.98 V) against 75 mV. The nominal runs on commit bd6da07 put the UP offset at -1.2 mV (ss_cold, 1.62 V) to +7.6 mV (ff_hot, 1.98 V) and the DN offset at +0.1 to +5.5 mV, so UP's spread over the corners, not its sigma alone, used up the margin.
+
+DN amplifier held in reset
+   To test whether DN's decision kicks the shared pad while UP integrates, DN's tail, reset devices and kick-cancelling dummies were moved to a clock held low in a copy of the netlist, and ``pre`` was made to wait for UP alone. At ff_hot and 1.98 V the UP trip point fell from 62.6 to 44.8 mV. Holding UP instead left DN untripped at 80 mV. The run does not isolate the cross-kick, because a held amplifier also takes its own input charge off the pad, which then carries one gate on twice the replica's capacitance. The mirror test was therefore made instead: in a copy of the netlist the ref_lo node, its gate and its plate were joined to ref_hi, so that both amplifiers compare the same two nodes with the same charge per farad, and DN never decides hard while UP sits at its threshold. UP then gave 45.6 to 61.6 mV against 43.8 to 62.6 mV with DN deciding as built. The cross-decision moves UP by -1.8 to +1.0 mV only, and most of UP's spread is its own.
+
+Capacitors from the replicas to the other amplifier's drain
+   A 1.5 fF capacitor from each replica to the other amplifier's pad-side drain (ref_hi to DN's dn, ref_lo to UP's dp), added to a copy of the netlist, gives each replica the cross-kick that the pad takes. It made UP worse at ff_hot and 1.98 V (69.1 mV against 62.6 mV), so it was dropped.
+
+Capacitor from the pad to each reference-side drain
+   A capacitor from the pad to each amplifier's reference-side drain (UP's dn, DN's dp), added to a copy of the netlist at 0.75, 1.0, 1.5 and 2.0 fF, flattened the UP offsets over the corners. 1.0 fF gave UP offsets of -0.6 to +1.5 mV and DN offsets of -1.5 to +3.2 mV. A 30-sample run of that netlist with CI's seeds (``signoff sim benches/variants/variants.toml trip -D extracted=...``) gave UP 33.6 to 67.1 mV and DN 34.7 to 66.0 mV, all within 30 to 70 mV. The sizing is empirical: the added coupling raises the pad's common kick from the drains well above the replicas' per farad, and the run shows the net effect, not each term. The kit has no capacitor near 1 fF, so it is drawn as interconnect in ``layout/amplifier.py``, a met2 plate on the reference-side drain between pad plates on met1 and met3. A first drawing over the tail riser gave only +0.52 fF to the pad and +0.45 fF to the tail, so the plates were moved clear of the riser and of the b input. The drawn neutraliser adds 1.008 fF to each amplifier, equal on both, and 0.11 fF from each drain to its tail. The pad node grew from 265.1 to 267.6 fF, the replica plates were trimmed from 39.7 and 39.5 um to 40.4 and 40.2 um (ratios 1.0002 and 1.0003, ``make replica``) and the coupling capacitors resized to 16.74 and 12.35 fF (``make coupling``). On the drawn slice of commit 1aae09b the UP offsets are +0.6 to +2.8 mV and the DN offsets -3.1 to +1.9 mV, and ``slice_step`` at ss_cold gives no error with the slowest decision at 4.74 ns.
+
 AND tree
 --------
 
