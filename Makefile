@@ -26,7 +26,7 @@ build/rx_ctrl: rtl/rx_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-stimulus: benches/link_stimulus.inc benches/wake_stimulus.inc
+stimulus: benches/link_stimulus.inc benches/wake_stimulus.inc benches/tree_merge_stimulus.inc
 
 benches/%_stimulus.inc: scripts/stimulus.py mikpad/stimulus.py mikpad/timing.py mikpad/lfsr.py
 	$(PYTHON) scripts/stimulus.py $* $@

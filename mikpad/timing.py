@@ -82,3 +82,22 @@ WAKE_CASES = (
 CLOCK_STOP = fall(_STOP) + 20e-9
 CLOCK_RESTART = rise(_RESTART) - 20e-9
 WAKE_END = fall(_HIGH_WAKE + 7) + SAMPLE_AFTER_FALL + 20e-9
+
+# tree merge: the run starts in power-down and releases in the high phase of the first cycle;
+# cycle k is judged at rise(1 + k)
+TREE_RELEASE = rise(0) + RELEASE_AFTER_RISE
+TREE_CYCLES = 36
+TREE_INPUT_RISE = 4.65e-9
+TREE_INPUT_FALL = PERIOD / 2 + 1e-9
+TREE_END = rise(1 + TREE_CYCLES) + 5e-9
+
+
+def tree_patterns(cycle):
+    """(UP inputs, DN inputs) of a cycle as 4-bit masks: every UP pattern with DN quiet, every
+    DN pattern with UP quiet, then four cycles with one UP and one DN input each."""
+    if cycle < 16:
+        return cycle, 0
+    if cycle < 32:
+        return 0, cycle - 16
+    single = cycle - 32
+    return 1 << single, 1 << (3 - single)

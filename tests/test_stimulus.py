@@ -59,3 +59,42 @@ def test_line_is_high_at_the_last_sleep():
 def test_overlapping_edges_fail():
     with pytest.raises(ValueError):
         stimulus.points([(10e-9, 1), (11e-9, 0)], 0, "1.6", 2e-9)
+
+
+def test_tree_inputs_follow_their_patterns():
+    text = stimulus.tree_include()
+    for side, index in (("up", 0), ("dn", 1)):
+        for bit in range(4):
+            times, values = parse(text, f"vdecision_{side}{bit}")
+            for cycle in range(timing.TREE_CYCLES):
+                edge = timing.rise(1 + cycle)
+                want = timing.tree_patterns(cycle)[index] >> bit & 1
+                assert np.interp(edge + 20e-9, times, values) == pytest.approx(1.8 * want)
+                assert np.interp(edge + 4.6e-9, times, values) == 0
+                assert np.interp(edge + 52e-9, times, values) == 0
+
+
+def test_tree_inputs_rise_4p65ns_after_the_edge():
+    times, values = parse(stimulus.tree_include(), "vdecision_up0")
+    rising = times[:-1][np.diff(values) > 0]
+    falling = times[:-1][np.diff(values) < 0]
+    assert np.allclose((rising - timing.FIRST_RISE) % timing.PERIOD, 4.65e-9, atol=1e-12)
+    assert np.allclose((falling - timing.FIRST_RISE) % timing.PERIOD, 51e-9, atol=1e-12)
+
+
+def test_tree_patterns_cover_every_mask():
+    patterns = [timing.tree_patterns(cycle) for cycle in range(timing.TREE_CYCLES)]
+    assert {up for up, dn in patterns if dn == 0} == set(range(16))
+    assert {dn for up, dn in patterns if up == 0} == set(range(16))
+    assert sum(1 for up, dn in patterns if up and dn) == 4
+
+
+def test_tree_deck_expects_what_the_patterns_drive():
+    with open("benches/tree_merge.sp") as handle:
+        deck = handle.read()
+    assert "  let want_up = (k ge 1 and k le 15) or k ge 32\n" in deck
+    assert "  let want_dn = (k ge 17 and k le 31) or k ge 32\n" in deck
+    for k in range(timing.TREE_CYCLES):
+        up, dn = timing.tree_patterns(k)
+        assert (up != 0) == ((1 <= k <= 15) or k >= 32)
+        assert (dn != 0) == ((17 <= k <= 31) or k >= 32)
