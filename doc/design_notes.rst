@@ -111,6 +111,9 @@ Capacitors from the replicas to the other amplifier's drain
 Capacitor from the pad to each reference-side drain
    A capacitor from the pad to each amplifier's reference-side drain (UP's dn, DN's dp), added to a copy of the netlist at 0.75, 1.0, 1.5 and 2.0 fF, flattened the UP offsets over the corners. 1.0 fF gave UP offsets of -0.6 to +1.5 mV and DN offsets of -1.5 to +3.2 mV. A 30-sample run of that netlist with CI's seeds (``signoff sim benches/variants/variants.toml trip -D extracted=...``) gave UP 33.6 to 67.1 mV and DN 34.7 to 66.0 mV, all within 30 to 70 mV. The sizing is empirical: the added coupling raises the pad's common kick from the drains well above the replicas' per farad, and the run shows the net effect, not each term. The kit has no capacitor near 1 fF, so it is drawn as interconnect in ``layout/amplifier.py``, a met2 plate on the reference-side drain between pad plates on met1 and met3. A first drawing over the tail riser gave only +0.52 fF to the pad and +0.45 fF to the tail, so the plates were moved clear of the riser and of the b input. The drawn neutraliser adds 1.008 fF to each amplifier, equal on both, and 0.11 fF from each drain to its tail. The pad node grew from 265.1 to 267.6 fF, the replica plates were trimmed from 39.7 and 39.5 um to 40.4 and 40.2 um (ratios 1.0002 and 1.0003, ``make replica``) and the coupling capacitors resized to 16.74 and 12.35 fF (``make coupling``). On the drawn slice of commit 1aae09b the UP offsets are +0.6 to +2.8 mV and the DN offsets -3.1 to +1.9 mV, and ``slice_step`` at ss_cold gives no error with the slowest decision at 4.74 ns.
 
+Trip window with mismatch
+   The 30-sample trip runs with CI's seeds on the drawn slice of commit 1aae09b (``signoff sim signoff/mikpad_rx.toml trip``) put every trip point, mean +- 3 sigma, between 33.4 and 67.6 mV: UP 34.4 to 67.6 mV and DN 33.4 to 64.8 mV, the highest at ff_hot and 1.98 V and the lowest at ss_cold and 1.62 V. The same runs at the ff-cold crossing (ff_hot at -40 C) gave UP 35.0 to 67.4 mV and DN 33.8 to 64.7 mV, and at the ss-hot crossing (ss_cold at 85 C) UP 36.1 to 67.4 mV and DN 35.8 to 64.7 mV. Every figure is within 30 to 70 mV, so the input pair was left at 8/0.5 um.
+
 AND tree
 --------
 
