@@ -51,14 +51,15 @@ coupling: layout
 replica: layout
 	signoff sim benches/sizing/sizing.toml rx_slice_cap --corner tt --samples 0 -j 1 --out $(or $(WORK),build/replica)
 
-# the drawn slice and its ladder, written under build/; the committed plot is made by layout-plot
-layout: build/layout/rx_slice.gds build/layout/ladder.gds
+# the drawn slice, its ladder and the AND tree, written under build/; the committed plots are made by layout-plot
+layout: build/layout/rx_slice.gds build/layout/ladder.gds build/layout/and_tree.gds
 
 build/layout/%.gds: layout/*.py | $(VENV)/requirements.stamp
 	$(PYTHON) layout/$*.py $@
 
 layout-plot:
 	$(PYTHON) layout/rx_slice.py build/layout/rx_slice.gds --png doc/rx_slice.png
+	$(PYTHON) layout/and_tree.py build/layout/and_tree.gds --png doc/and_tree.png
 
 link: controller layout stimulus venv
 	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)
@@ -69,6 +70,7 @@ wake: controller layout stimulus venv
 signoff: controller layout stimulus venv
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
+	signoff run signoff/and_tree.toml
 
 # one slice against the sensor edge's lead, at tt, ss_cold and ff_hot
 window: layout

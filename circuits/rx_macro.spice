@@ -16,6 +16,17 @@ cplate1 pad1 vssa 173f
 cplate2 pad2 vssa 173f
 cplate3 pad3 vssa 173f
 
+* routes between the slices and the tree, until the macro is drawn
+cup_b0 up_b0 vssa 40f
+cup_b1 up_b1 vssa 40f
+cup_b2 up_b2 vssa 40f
+cup_b3 up_b3 vssa 40f
+cdn_b0 dn_b0 vssa 40f
+cdn_b1 dn_b1 vssa 40f
+cdn_b2 dn_b2 vssa 40f
+cdn_b3 dn_b3 vssa 40f
+cclk_s clk_s vssa 150f
+
 xtree vdda vssa clk pd up_b0 up_b1 up_b2 up_b3 dn_b0 dn_b1 dn_b2 dn_b3 clk_s up dn and_tree
 
 .ends rx_macro

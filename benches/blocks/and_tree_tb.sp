@@ -49,9 +49,20 @@ xsdn3 pulse_dn3 dn_b3 vdig vslice slice_output
 
 xdut vdda 0 clk pd up_b0 up_b1 up_b2 up_b3 dn_b0 dn_b1 dn_b2 dn_b3 clk_s up dn and_tree
 
+* routes to and from the slices, as estimated for the macro
+cup_b0 up_b0 0 40f
+cup_b1 up_b1 0 40f
+cup_b2 up_b2 0 40f
+cup_b3 up_b3 0 40f
+cdn_b0 dn_b0 0 40f
+cdn_b1 dn_b1 0 40f
+cdn_b2 dn_b2 0 40f
+cdn_b3 dn_b3 0 40f
+cclk_s clk_s 0 150f
+
 * clk_s load
 * The eight amplifiers themselves, so the gate and Miller charge of their tails and reset
-* devices is real. vload only measures the current. The clk_s wire is inside the block.
+* devices is real. vload only measures the current. The clk_s wire is cclk_s above.
 vload clk_s clk_amp 0
 vhigh high 0 {vdd/2+0.02}
 vmid mid 0 {vdd/2}
