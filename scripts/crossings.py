@@ -70,7 +70,8 @@ BLOCKS = {
 REPORTED = {"macro": ("pad_step_mv",)}
 
 # blocks that are drawn: the configuration that extracts them and the netlist it writes
-DRAWN = {"ladder": ("benches/blocks/drawn.toml", "build/extracted/ladder.spice")}
+DRAWN = {"ladder": ("benches/blocks/drawn.toml", "build/extracted/ladder.spice"),
+         "and_tree": ("signoff/and_tree.toml", "build/extracted/and_tree.spice")}
 
 COLUMNS = ("block", "bench", "crossing", "process", "vdd", "temp", "res_cap", "run", "figure", "value", "limit",
            "result", "misses")
