@@ -1,7 +1,7 @@
 """The slice core's StrongARM amplifier with its two buffer chains, and the SR latch that holds a decision."""
 import klayout.db as db
 
-from layout.devices import Drawing, Row, grid
+from layout.devices import Drawing, Row, close_implants, grid
 
 # Every column of this file is an nMOS finger under a pMOS finger on one poly line. The two
 # gate bars meet halfway across the gap, where the gate contact sits, and li tracks above and
@@ -44,18 +44,9 @@ def _hop(drawing, x, y):
     drawing.box("met4", x - 0.165, y - 0.19, x + 0.165, y + 0.19)
 
 
-def _close_implants(drawing):
-    """Fills the implant gaps between neighbouring islands, which are narrower than the implant spacing."""
-    for name in ("nsdm", "psdm"):
-        shapes = drawing.cell.shapes(drawing.index[name])
-        region = db.Region(shapes).merged().sized(190).sized(-190)
-        shapes.clear()
-        shapes.insert(region)
-
-
 def _place(drawing, local, x, y, left, mirror):
     """Copies a drawing made about its own axis into the parent, lower left corner at (x, y)."""
-    _close_implants(local)
+    close_implants(local)
     shift = db.Trans(grid(x - left), grid(y))
     trans = shift * db.Trans.M90 if mirror else shift
     local.cell.transform(trans)

@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from layout.devices import Drawing, Row, command_line, grid, mim  # noqa: E402
+from layout.devices import Drawing, Row, close_implants, command_line, grid, mim  # noqa: E402
 
 # The tree's axis is x = 0 and its bottom edge y = 0. The DN half is drawn right of the axis
 # and copied as its mirror image for UP; the clock stages before clk_s, the merge clock and the
@@ -184,15 +184,6 @@ def band_device(drawing, kind, x, w, l, strips, gate, fingers, rail_of):
             if net != "vdda":
                 d.via(sx, STRAP_Y, "met1", "met2", horizontal=False)
     return row
-
-
-def close_implants(drawing):
-    """Fills implant gaps narrower than the implant spacing between neighbouring rows."""
-    for name in ("nsdm", "psdm"):
-        shapes = drawing.cell.shapes(drawing.index[name])
-        region = db.Region(shapes).merged().sized(190).sized(-190)
-        shapes.clear()
-        shapes.insert(region)
 
 
 def draw_half(drawing):

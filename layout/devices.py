@@ -228,6 +228,15 @@ class Row:
         return self.strip_x[k], self.y0, self.y1
 
 
+def close_implants(drawing):
+    """Fills implant gaps between neighbouring islands that are narrower than the implant spacing."""
+    for name in ("nsdm", "psdm"):
+        shapes = drawing.cell.shapes(drawing.index[name])
+        region = db.Region(shapes).merged().sized(190).sized(-190)
+        shapes.clear()
+        shapes.insert(region)
+
+
 def pocket(drawing, x1, y1, x2, y2):
     """An isolated p-well: deep n-well with an n-well ring over its edge and an n tap on the ring.
 
