@@ -5,7 +5,7 @@ mikpad-rx is a four-pad capacitive-link receiver hard macro for SKY130 at 1.8 V.
 
 The precharge is self-setting. A slice returns its pad to VDD/2 as soon as both of its amplifiers have decided, and releases it after the falling clock edge, so no delayed clock is needed. The amplifiers compare the pad with replica nodes that sample the ladder taps through the same kind of gate on the same precharge pulse, so kickback and charge injection appear on both inputs of each amplifier alike.
 
-The macro consists of rx_macro, the transistor-level part (four slices and the AND tree), and rx_ctrl, a SystemVerilog controller built from sky130_fd_sc_hd cells. Each slice (``rx_slice``, the ladder and the slice core placed and wired) is drawn and extracted, 106.5 by 152.2 um (16,197 um2). The AND tree is a schematic block with estimated wire loads. The pad plate joins its slice at a 2 um met5 landing on the pad's axis, and any route from the plate to that landing belongs to the plate's 173 fF estimate.
+The macro consists of rx_macro, the transistor-level part (four slices and the AND tree), and rx_ctrl, a SystemVerilog controller built from sky130_fd_sc_hd cells. Each slice (``rx_slice``, the ladder and the slice core placed and wired) is drawn and extracted, 106.5 by 152.2 um (16,272 um2). The AND tree is drawn and extracted too, 75.2 by 35.6 um (2,678 um2), and the wires between the slices and the tree are estimates until the macro is drawn. The pad plate joins its slice at a 2 um met5 landing on the pad's axis, and any route from the plate to that landing belongs to the plate's 173 fF estimate.
 
 Ports
 -----
@@ -338,7 +338,7 @@ The flow's constraints assume that ``up`` and ``dn`` are valid 8 ns after a risi
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with resistance and capacitance low, ff at 1.98 V and 85 C with both high). The run on commit 9fda622 simulated the extracted slice, and the ladder's testbench the extracted ladder.
+``make crossings`` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with resistance and capacitance low, ff at 1.98 V and 85 C with both high). The run on commit 59ca6dd simulated the extracted slice and tree, and the ladder's and the tree's testbenches their extracted cells. Each macro run prints the step on pad 0, which shows that the pads carry their load.
 
 .. list-table::
    :header-rows: 1
@@ -362,11 +362,11 @@ Crossings
      - pass
      - pass
      - pass
-   * - and_tree (``and_tree_tb``)
+   * - and_tree (``and_tree_tb``), extracted
+     - 1 failure
      - pass
      - pass
-     - pass
-     - pass
+     - 1 failure
      - pass
    * - slice (``slice_step``), extracted
      - 0 errors
@@ -375,18 +375,24 @@ Crossings
      - 0 errors
      - 0 errors
    * - macro (``step``), extracted, delay
-     - 0 errors, 3.23 ns
-     - 0 errors, 1.18 ns
-     - 0 errors, 2.03 ns
-     - 0 errors, 5.63 ns
-     - 0 errors, 1.25 ns
+     - 0 errors, 3.76 ns
+     - 0 errors, 1.43 ns
+     - 0 errors, 2.40 ns
+     - 0 errors, 6.22 ns
+     - 0 errors, 1.51 ns
+   * - macro, step on pad 0
+     - 100.3 mV
+     - 99.8 mV
+     - 100.3 mV
+     - 100.0 mV
+     - 100.0 mV
 
-The ladder's failures are its two open budgets, given under Known limits.
+The ladder's failures are its two open budgets, and the tree's are its clock rail check, all given under Known limits. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV.
 
 Extraction variants
 -------------------
 
-No corner moves interconnect capacitance, while the kickback cancellation holds only as well as the replica plates track the pad plate. ``make extract-variants`` extracts the slice in Magic's ``ngspice(hrhc)`` and ``ngspice(lrlc)`` styles, scales the plate estimate by the same tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt without mismatch at both supplies (commit 9fda622, extracted slice).
+No corner moves interconnect capacitance, while the kickback cancellation holds only as well as the replica plates track the pad plate. ``make extract-variants`` extracts the slice in Magic's ``ngspice(hrhc)`` and ``ngspice(lrlc)`` styles, scales the plate estimate by the same tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt without mismatch at both supplies (commit 59ca6dd, extracted slice with the neutraliser).
 
 .. list-table::
    :header-rows: 1
@@ -399,36 +405,36 @@ No corner moves interconnect capacitance, while the kickback cancellation holds 
      - ``trip_dn``
    * - typical
      - 1.62 V
-     - 1.000, 0.999
-     - 47.6 mV
-     - 48.6 mV
+     - 1.001, 1.000
+     - 46.6 mV
+     - 43.8 mV
    * - typical
      - 1.98 V
-     - 0.999, 1.000
-     - 60.6 mV
+     - 1.000, 1.001
      - 57.8 mV
+     - 56.9 mV
    * - high
      - 1.62 V
-     - 0.987, 0.985
-     - 46.7 mV
-     - 47.2 mV
+     - 0.989, 0.986
+     - 44.0 mV
+     - 44.5 mV
    * - high
      - 1.98 V
-     - 0.986, 0.986
-     - 59.6 mV
-     - 57.2 mV
+     - 0.988, 0.987
+     - 51.5 mV
+     - 59.1 mV
    * - low
      - 1.62 V
-     - 0.993, 0.990
-     - 47.4 mV
-     - 48.6 mV
+     - 0.992, 0.990
+     - 48.5 mV
+     - 44.0 mV
    * - low
      - 1.98 V
      - 0.991, 0.992
-     - 62.4 mV
-     - 57.8 mV
+     - 61.2 mV
+     - 55.5 mV
 
-Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.8 mV.
+Every trip point stays within 25 to 75 mV. The neutraliser is metal, so the UP trip point at 1.98 V moves by -6.3 mV in the high variant and +3.4 mV in the low one, where the slice without it moved by at most 1.8 mV.
 
 Known limits
 ------------
@@ -439,6 +445,10 @@ The ladder misses two of its own budgets, and both stand on the pending list:
 - vmid residual. The charge that a stepped pad returns leaves vmid 4.3 to 5.1 mV off at the next evaluation against a budget of 2 mV, at ss_cold and at every crossing.
 
 Neither moves a row: the wake, trip and link rows are met with both budgets missed.
+
+The drawn tree's testbench misses its own clock check at ss_cold and at two crossings (ss at 85 C, and ss with low passives): the high level of ``clk_s`` reaches 0.892 to 0.898 of the supply against 0.95. The ``tree_merge`` row and the macro's step are met there, and the miss stands on the pending list.
+
+The neutraliser that centres the trip window is metal, so its effect follows the interconnect corner. In Magic's low capacitance variant the nominal UP trip point at tt and 1.98 V is 61.2 mV, which with 3 sigma of mismatch would come near 72 mV, inside the specification's 75 mV.
 
 The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst case is a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge after the two wake-up cycles.
 
@@ -466,3 +476,7 @@ The figures below were drawn by that CI run. ``make datasheet`` draws them from 
 .. figure:: figures/rx_slice.png
 
    The drawn slice, 106.5 by 152.2 um, plotted by the layout script from the same drawing as the GDS that every sign-off run extracts.
+
+.. figure:: and_tree.png
+
+   The drawn AND tree, 75.2 by 35.6 um, UP half on the left and DN half on the right of the clock driver, plotted by ``make layout-plot`` from ``layout/and_tree.py`` on commit 59ca6dd.

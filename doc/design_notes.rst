@@ -114,6 +114,9 @@ Capacitor from the pad to each reference-side drain
 Trip window with mismatch
    The 30-sample trip runs with CI's seeds on the drawn slice of commit 1aae09b (``signoff sim signoff/mikpad_rx.toml trip``) put every trip point, mean +- 3 sigma, between 33.4 and 67.6 mV: UP 34.4 to 67.6 mV and DN 33.4 to 64.8 mV, the highest at ff_hot and 1.98 V and the lowest at ss_cold and 1.62 V. The same runs at the ff-cold crossing (ff_hot at -40 C) gave UP 35.0 to 67.4 mV and DN 33.8 to 64.7 mV, and at the ss-hot crossing (ss_cold at 85 C) UP 36.1 to 67.4 mV and DN 35.8 to 64.7 mV. Every figure is within 30 to 70 mV, so the input pair was left at 8/0.5 um.
 
+Neutraliser and the extraction variants
+   ``make extract-variants`` on commit 59ca6dd (tt, no mismatch) moves the UP trip point at 1.98 V from 57.8 mV to 51.5 mV in Magic's high variant and to 61.2 mV in the low one, where the slice without the neutraliser moved by at most 1.8 mV. The neutraliser's coupling is metal and moves with the tables, while the pad node's gates and the bench's coupling capacitor do not, so the cancellation it gives depends on the interconnect corner. Every variant stays within 25 to 75 mV. A neutraliser that tracks the pad node, for example one built from the same kind of device as the pad-side input, was not tried.
+
 AND tree
 --------
 

@@ -92,17 +92,18 @@ On a fresh machine these two commands do all the set-up:
 
 Both commands were run on a clean clone of commit 2686463 with an empty HOME and PATH set to `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, so that the first `python3` was the system's own Python 3.13.5, which is marked externally managed and refuses `pip install`. `make test` made the virtual environment and passed 266 tests in 29.8 s, and `make link` then gave 0 bit errors and 128.2 uW at tt for the row `link_tt` in 259 s.
 
-`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` both sign-off runs. `make layout` writes the slice's and the ladder's GDS to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png` from it. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, runs `make window` and `make datasheet`, and prints the pending list.
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` the three sign-off runs. `make layout` writes the slice's, the ladder's and the AND tree's GDS to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png` and `doc/and_tree.png` from them. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice and the tree, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, runs `make window` and `make datasheet`, and prints the pending list.
 
 ## Layout
 
-`rx_slice`, one pad's receiver, is one drawn cell. `layout/rx_slice.py` draws `slice_core` with `layout/slice_core.py` and the ladder with `layout/ladder.py` in the same run, places the ladder below the core and wires them, all with klayout.db from the kit's layers. The core holds four precharge gates, both StrongARMs with their buffer chains, SR latches and kick-cancelling dummies, the self-setting gate, the header with its decap, and the two replica plates. The ladder holds the string, the fast path, the power-down switch and foot, and the three MIMs on the taps. The slice is 106.5 by 152.2 um (16,197 um2 by signoff's LVS figure), the core 64.0 by 101.4 um and the ladder 106.5 by 47.8 um. Every port of `rx_slice` is labelled on metal in the top cell, and vhi, vmid and vlo carry plain labels on their routes, so that the benches and the model probe them by name. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches, and the plate joins the slice at a 2 um met5 landing on the pad's axis. `make layout-plot` draws `doc/rx_slice.png`.
+`rx_slice`, one pad's receiver, is one drawn cell. `layout/rx_slice.py` draws `slice_core` with `layout/slice_core.py` and the ladder with `layout/ladder.py` in the same run, places the ladder below the core and wires them, all with klayout.db from the kit's layers. The core holds four precharge gates, both StrongARMs with their buffer chains, SR latches and kick-cancelling dummies, the self-setting gate, the header with its decap, and the two replica plates. The ladder holds the string, the fast path, the power-down switch and foot, and the three MIMs on the taps. The slice is 106.5 by 152.2 um (16,272 um2 by signoff's LVS figure), the core 64.0 by 101.4 um and the ladder 106.5 by 47.8 um. Every port of `rx_slice` is labelled on metal in the top cell, and vhi, vmid and vlo carry plain labels on their routes, so that the benches and the model probe them by name. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches, and the plate joins the slice at a 2 um met5 landing on the pad's axis. `make layout-plot` draws `doc/rx_slice.png`.
 
 | Part | How it is drawn |
 |---|---|
 | input pairs | ABBA as two mirrored islands with dummy poly at both ends and between them; each input leaves one island at the top and the other at the bottom, so both inputs couple alike to tail and drains |
 | cross-coupled pairs | four single-finger islands in B A A B order |
 | UP and DN amplifiers | mirror images about the pad's axis; the pad rises on the axis to both a inputs, each replica drops from its plate to its b input |
+| neutraliser | in each amplifier a met2 plate on the reference-side drain between pad plates on met1 and met3, about 1 fF from the pad to that drain, which keeps the trip offsets flat over the corners (design notes, Trip window) |
 | kick-cancelling dummies | one 4/0.5 um nMOS for each amplifier input in a row beside the precharge gates, drain and source on the clock, each input's gate reached by a spur from its route |
 | precharge nMOS | isolated p-wells in one deep n-well tied to vdda, one p-well for each of vhi, vmid and vlo; each pMOS in an n-well tied to its tap |
 | replicas | met4 plates over clear field under a met5 lid tied to vssa, so they share the pad plate's dielectric and no sensor electrode reaches them |
@@ -111,22 +112,34 @@ Both commands were run on a clean clone of commit 2686463 with an empty HOME and
 | tap decoupling | three 24 by 24 um MIMs over the row, their bottom plates one met3 sheet on vssa that also shields the string, their top plates on met4 |
 | taps to the core | straight met4 runs from the ladder's top edge into the precharge gates' tap ports, below the core's clock, `pre` and replica routes; vssa, vdda and `pd` cross the gap on met3 tracks |
 
-The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. The drawn slice lost the 5 fF estimate of the pad's route, which the met5 landing replaces with far less, so the pad node fell from 269.41 to 265.14 fF and the plates were trimmed again, from 40.8 and 40.65 um to 39.7 and 39.5 um high (design notes). `make replica` on the drawn slice of commit 9fda622 (extracted, tt) then gives a pad node of 264.86 fF and replica nodes of 132.35 and 132.37 fF, ratios of 0.9994 and 0.9995. The dummies' gates add about 17 fF to each input while the clock is low, and `make coupling` on the same slice sizes the 100 mV coupling capacitor at 16.56 fF and the 75 mV one at 12.21 fF (in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (134 devices by netgen's count after parallel fingers are merged, 11 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
+The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. The neutraliser added about 2.5 fF to the pad node, so the plates were trimmed from 39.7 and 39.5 um to 40.4 and 40.2 um high (design notes). `make replica` on the drawn slice of commit 1aae09b (extracted, tt) gives a pad node of 267.76 fF and replica nodes whose ratios to half of it are 1.0002 and 1.0003. The dummies' gates add about 17 fF to each input while the clock is low, and `make coupling` on the same slice sizes the 100 mV coupling capacitor at 16.74 fF and the 75 mV one at 12.35 fF (in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (134 devices by netgen's count after parallel fingers are merged, 11 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
+
+The AND tree is a drawn cell of its own. `layout/and_tree.py` draws it with klayout.db and the helpers of `layout/devices.py`, 75.2 by 35.6 um (2,678 um2 by signoff's LVS figure), with nothing on met5 and only the two wake MIMs' top plates and their straps on met4, so that the macro's plates and shield can stay clear of it. `make layout-plot` draws `doc/and_tree.png`.
+
+| Part | How it is drawn |
+|---|---|
+| UP and DN halves | mirror images about the tree's vertical axis, UP on the left, each with its domino (precharge, four identical input devices, foot, keeper, evaluation inverter), output latch, clamp and 4 by 4 um wake MIM, so `up` and `dn` see the same wiring (8.00 fF each, extracted) |
+| clock driver | on the axis, the four `clk_s` output rows two on each side, so `clk_s` leaves on met3 at the axis; the first two stages and the merge clock beside the third stage |
+| decoupling | the 3 pF of MOS decap (four 10/4 um devices on `vtree`, eight on `vclk`) in a band under the rails, with the pd headers and the clamps at the rails' ends |
+| input ports | on the top edge at 1.2 um steps about the axis: `up_b0`, `dn_b0`, `up_b1`, `dn_b1` on the left and slices 3 and 2 in the mirror positions on the right; each input runs on one track to its gate, and the UP tracks are of one length (the DN tracks that cross the axis are 2.4 um longer) |
+| other ports | `clk_s` at the axis on the top edge; `clk`, `pd`, `up` and `dn` on the bottom edge; `vdda` and `vssa` at both side edges |
+
+The tree's schematic lost its nine wire estimates (40 fF on each input and 150 fF on `clk_s`), which now stand in `rx_macro.spice` on the nets between the slices and the tree until the macro is drawn, and in the tree's testbenches on its ports. Devices drawn as fingers are split in the schematic into the same total width, and every MOSFET carries its drawn junction areas. Magic DRC, the kit's KLayout DRC, netgen LVS (97 devices, 76 after parallel devices are merged) and extraction pass in `signoff run signoff/and_tree.toml`, whose planted fault `tree_input_on_dn` draws the gate of slice 1's UP input device on slice 1's DN wire and is refused by LVS. Both configurations of the receiver list the tree with its layout, so every macro row and the model's macro search simulate it extracted.
 
 In the `signoff sim` run folders of commit 9fda622 for `link` at tt (`signoff/mikpad_rx.toml`) and `slice_step` at tt (`signoff/rx_slice.toml`), `cells.spice` holds rx_slice as extracted by Magic and `run.sp` holds no schematic copy of rx_slice. `run.sp` still holds the schematic subcircuits `ladder` and `slice_core`, which the decks' own includes bring and which nothing instantiates, because the extracted slice is flat.
 
-The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the slice in Magic's `ngspice(hrhc)` (high) and `ngspice(lrlc)` (low) styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-23 on the drawn slice of commit 9fda622 (extracted, 12 runs, 1.8 CPU-min) gave:
+The replica tracks the plate only as well as their capacitances move together, and no CI corner moves interconnect. `make extract-variants` extracts the slice in Magic's `ngspice(hrhc)` (high) and `ngspice(lrlc)` (low) styles, scales the plate estimate by the same met5-over-met4 tables (173 fF becomes 285.4 and 125.5 fF), and runs the trip bench at tt, without mismatch, at both supplies. The run of 2026-12-23 on the drawn slice of commit 59ca6dd, with the neutraliser (extracted, 12 runs, 2.6 CPU-min), gave:
 
 | Extraction | Supply | Replica ratio, hi and lo | trip_up | trip_dn |
 |---|---|---|---|---|
-| typical | 1.62 V | 1.000, 0.999 | 47.6 mV | 48.6 mV |
-| typical | 1.98 V | 0.999, 1.000 | 60.6 mV | 57.8 mV |
-| high | 1.62 V | 0.987, 0.985 | 46.7 mV | 47.2 mV |
-| high | 1.98 V | 0.986, 0.986 | 59.6 mV | 57.2 mV |
-| low | 1.62 V | 0.993, 0.990 | 47.4 mV | 48.6 mV |
-| low | 1.98 V | 0.991, 0.992 | 62.4 mV | 57.8 mV |
+| typical | 1.62 V | 1.001, 1.000 | 46.6 mV | 43.8 mV |
+| typical | 1.98 V | 1.000, 1.001 | 57.8 mV | 56.9 mV |
+| high | 1.62 V | 0.989, 0.986 | 44.0 mV | 44.5 mV |
+| high | 1.98 V | 0.988, 0.987 | 51.5 mV | 59.1 mV |
+| low | 1.62 V | 0.992, 0.990 | 48.5 mV | 44.0 mV |
+| low | 1.98 V | 0.991, 0.992 | 61.2 mV | 55.5 mV |
 
-Every trip point stays within 25 to 75 mV, and the variants move them by at most 1.8 mV. The ratio falls in both variants because part of the pad node (the coupling capacitor and the gates) does not move with the tables. On the drawn core with the schematic ladder (commit e29f925) the ratios were 0.995 and 0.993 in the high variant and 0.987 and 0.984 in the low one, and the trip points moved by at most 1.7 mV.
+Every trip point stays within 25 to 75 mV, but the neutraliser makes the UP trip point follow the interconnect: at 1.98 V it moves by -6.3 mV in the high variant and +3.4 mV in the low one, where the slice without it (commit 9fda622) moved by at most 1.8 mV. The neutraliser is metal, so its coupling moves with the tables while the gates and the bench's coupling capacitor on the pad node do not. With CI's 3 sigma of about 11 mV on top, the low variant at 1.98 V would put the UP trip point near 72 mV, inside the specification's 75 mV but outside the 30 to 70 mV aim of the centred window. The ratio falls in both variants because part of the pad node does not move with the tables.
 
 ## Sensing window and crossings
 
@@ -140,17 +153,18 @@ A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds 
 
 An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. The drawn core with the schematic ladder gave the same leads and delays within 0.04 ns (commit e29f925). Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
 
-`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's testbench runs on the ladder as `signoff extract` writes it from its layout (`benches/blocks/drawn.toml`). The run of 2026-12-23 on the drawn slice of commit 9fda622 (25 runs, 5.7 CPU-min) wrote `build/crossings/crossings.csv`.
+`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's and the tree's testbenches run on the cells as `signoff extract` writes them from their layouts (`benches/blocks/drawn.toml`, `signoff/and_tree.toml`). The passive crossings' configuration of the macro lists the same drawn cells as `signoff/mikpad_rx.toml`, and each macro run prints the step on pad 0 (`pad_step_mv`), which shows that the pads carry their load. The run of 2026-12-23 on commit 59ca6dd, with the drawn neutraliser and the drawn tree (25 runs, 8.8 CPU-min), wrote `build/crossings/crossings.csv`.
 
 | Block (testbench) | ss hot | ff cold | ff 1.62 V hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
 | ladder (`ladder_tb`), extracted | 3 failures | 2 failures | 2 failures | 2 failures | 3 failures |
 | strongarm (`strongarm_tb`) | pass | pass | pass | pass | pass |
-| and_tree (`and_tree_tb`) | pass | pass | pass | pass | pass |
+| and_tree (`and_tree_tb`), extracted | 1 failure | pass | pass | 1 failure | pass |
 | slice (`slice_step`), extracted | 0 errors | 0 errors | 0 errors | 0 errors | 0 errors |
-| macro (`step`), extracted, delay | 0 errors, 3.23 ns | 0 errors, 1.18 ns | 0 errors, 2.03 ns | 0 errors, 5.63 ns | 0 errors, 1.25 ns |
+| macro (`step`), extracted, delay | 0 errors, 3.76 ns | 0 errors, 1.43 ns | 0 errors, 2.40 ns | 0 errors, 6.22 ns | 0 errors, 1.51 ns |
+| macro, step on pad 0 | 100.3 mV | 99.8 mV | 100.3 mV | 100.0 mV | 100.0 mV |
 
-The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The AND tree's clock rail sagged under its limit at four crossings once the dummies loaded the clock, and passes everywhere with twice the decoupling (design notes). With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
+The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The drawn tree's testbench misses its own clock check at ss hot and at ss with low passives: `clk_s` reaches only 0.892 and 0.898 of the supply against 0.95, with `vclk` down to 0.918. The schematic tree passed everywhere once its decoupling was doubled for the kick-cancelling dummies. The miss is on the pending list (design notes, Clock rail sag on the drawn tree), and the tree's `tree_merge` row and the macro's step pass at those crossings. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV (design notes, Trip window with mismatch). On the drawn slice of commit 9fda622 the macro's delays at the crossings were 1.18 to 5.63 ns. With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
 
 ## Model of errors and noise
 
@@ -216,7 +230,7 @@ The whole `.ci/run` on a clean clone of commit a908e53 with an empty HOME took 2
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: ladder, precharge, strongarm, sr_latch, slice_core, rx_slice, and_tree, rx_macro |
-| `layout/` | the klayout.db scripts that draw rx_slice, its ladder and slice_core, with their sub-cells and drawing helpers |
+| `layout/` | the klayout.db scripts that draw rx_slice, its ladder and slice_core, and the AND tree, with their sub-cells and drawing helpers |
 | `rtl/` | rx_ctrl.sv, the receive controller, and in `rtl/tb/` its self-checking bench, the behavioural macro and the reset test |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for rx_ctrl, and the timing script |
 | `benches/` | specification benches, the model's decks in `benches/model/`, block testbenches, the generated stimulus and coupling files, and the configurations of the sizing, crossings and variants runs and of the drawn ladder's extraction |
@@ -224,4 +238,4 @@ The whole `.ci/run` on a clean clone of commit a908e53 with an empty HOME took 2
 | `scripts/` | command-line entries for the stimulus, the coupling sizing, block corners, the window, the crossings, the extraction variants, the model, controller and flow benches, and the datasheet's curves |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | datasheet, design review, design notes, the layout plot and the datasheet's curves in `doc/figures/` |
+| `doc/` | datasheet, design review, design notes, the layout plots of the slice and the tree, and the datasheet's curves in `doc/figures/` |
