@@ -446,7 +446,7 @@ The ladder misses two of its own budgets, and both stand on the pending list:
 
 Neither moves a row: the wake, trip and link rows are met with both budgets missed.
 
-The drawn tree's testbench misses its own clock check at ss_cold and at two crossings (ss at 85 C, and ss with low passives): the high level of ``clk_s`` reaches 0.892 to 0.898 of the supply against 0.95. The ``tree_merge`` row and the macro's step are met there, and the miss stands on the pending list.
+The drawn tree's testbench misses its own clock check at ss_cold and at two crossings (ss at 85 C, and ss with low passives): 1.25 ns after the clock's edge ``clk_s`` has reached 0.892 to 0.898 of the supply against 0.95, because the drawn clock edge is slower. The ``tree_merge`` row and the macro's step are met there, and the miss stands on the pending list.
 
 The neutraliser that centres the trip window is metal, so its effect follows the interconnect corner. In Magic's low capacitance variant the nominal UP trip point at tt and 1.98 V is 61.2 mV, which with 3 sigma of mismatch would come near 72 mV, inside the specification's 75 mV.
 

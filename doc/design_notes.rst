@@ -138,8 +138,8 @@ clk_s load estimate
 Clock rail sag with the kick-cancelling dummies
    With a dummy on each amplifier input, the eight amplifiers draw 430 fC from clk_s on a rising edge (``and_tree_tb`` at tt), and the clock rail's 1 pF of decoupling sagged to 0.89 of the supply at tt and 0.88 at three crossings (``make crossings``), under the 0.9 that the testbench allows. The clock rail now has 2 pF, and its lowest point is 0.917, 0.927 and 0.912 of the supply at tt, ss_cold and ff_hot, and the block passes at every crossing.
 
-Clock rail sag on the drawn tree
-   The tree's testbench on the extracted tree fails its own clock check at ss_cold (``clk_s`` high level 0.898 of the supply against 0.95), and ``make crossings`` gives 0.892 at the ss-hot crossing and 0.898 at ss_cold with low passives, with ``vclk`` down to 0.918. The schematic gives 0.949 at ss_cold. The drawn clock tracks (``clk_n`` and ``clk_p`` run the width of the tree, about 16 fF each) load the first driver stages, and the drawn rails carry more capacitance than the schematic. ``tree_merge`` gives no error at any corner with five mismatch samples, and the macro's step at those crossings has no error and at most 6.22 ns, so the tree still works. The miss is on the pending list and is not mended yet.
+Slower clock edge on the drawn tree
+   The tree's testbench on the extracted tree fails its own clock check at ss_cold (``clk_s`` at least 0.95 of the supply from 1.25 ns after the clock's edge), with 0.898, and ``make crossings`` gives 0.892 at the ss-hot crossing and 0.898 at ss_cold with low passives. The rails are not the cause: a probe of the same deck at ss_cold shows ``clk_s`` still rising at the window's start, 0.963 of the supply 1.75 ns after the edge and 0.995 after 2.75 ns, with ``vclk`` at 0.937 and never below 0.929. The drawn clock tracks (``clk_n`` and ``clk_p`` run the width of the tree, about 16 fF each) and the drawn ``clk_s`` wiring slow the driver's last stages, and the schematic gives 0.949 there. ``tree_merge`` gives no error at any corner with five mismatch samples, and the macro's step at those crossings has no error and at most 6.22 ns. The miss is on the pending list and is not mended yet.
 
 Receive controller
 ------------------

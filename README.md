@@ -164,7 +164,7 @@ An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earl
 | macro (`step`), extracted, delay | 0 errors, 3.76 ns | 0 errors, 1.43 ns | 0 errors, 2.40 ns | 0 errors, 6.22 ns | 0 errors, 1.51 ns |
 | macro, step on pad 0 | 100.3 mV | 99.8 mV | 100.3 mV | 100.0 mV | 100.0 mV |
 
-The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The drawn tree's testbench misses its own clock check at ss hot and at ss with low passives: `clk_s` reaches only 0.892 and 0.898 of the supply against 0.95, with `vclk` down to 0.918. The schematic tree passed everywhere once its decoupling was doubled for the kick-cancelling dummies. The miss is on the pending list (design notes, Clock rail sag on the drawn tree), and the tree's `tree_merge` row and the macro's step pass at those crossings. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV (design notes, Trip window with mismatch). On the drawn slice of commit 9fda622 the macro's delays at the crossings were 1.18 to 5.63 ns. With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
+The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The drawn tree's testbench misses its own clock check at ss hot and at ss with low passives: 1.25 ns after the clock's edge `clk_s` has reached only 0.892 and 0.898 of the supply against 0.95, because the drawn clock edge is slower, while the rails stay above 0.9. The schematic tree passed everywhere once its decoupling was doubled for the kick-cancelling dummies. The miss is on the pending list (design notes, Slower clock edge on the drawn tree), and the tree's `tree_merge` row and the macro's step pass at those crossings. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV (design notes, Trip window with mismatch). On the drawn slice of commit 9fda622 the macro's delays at the crossings were 1.18 to 5.63 ns. With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
 
 ## Model of errors and noise
 
