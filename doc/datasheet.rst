@@ -77,9 +77,9 @@ Operating conditions
 
 The specification's corners are tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance). The trip-point and false-edge rows also run each corner at 1.62 V and 1.98 V.
 
-With the plate, the slice's extracted gates and wiring and the 100 mV bench's coupling capacitor of 16.56 fF, the pad node is 264.9 fF at tt (``make replica`` on commit 9fda622). The replica nodes hold half of it, 132.4 fF each.
+With the plate, the slice's extracted gates and wiring, the neutraliser and the 100 mV bench's coupling capacitor of 16.74 fF, the pad node is 267.8 fF at tt (``make replica`` on commit 1aae09b). The replica nodes hold half of it within 0.03%.
 
-The ladder is ratiometric, so the tap spacing follows the supply: 45 mV at 1.62 V and 55 mV at 1.98 V. The trip points lie near 46 mV at 1.62 V and near 58 mV at 1.98 V.
+The ladder is ratiometric, so the tap spacing follows the supply: 45 mV at 1.62 V and 55 mV at 1.98 V. The trip points lie near 45 mV at 1.62 V and near 57 mV at 1.98 V.
 
 Timing
 ------
@@ -95,7 +95,7 @@ Times are given from the rising edge of ``clk``.
    * - 0 ns
      - ``clk`` rises, the amplifiers start to integrate, pads and replicas float
    * - at most 8 ns
-     - ``up`` or ``dn`` valid at the AND-tree output (5.78 ns at ss_cold, extracted slice)
+     - ``up`` or ``dn`` valid at the AND-tree output (6.37 ns at ss_cold, extracted slice and tree)
    * - after both decisions
      - each slice precharges its pad and replicas
    * - 50 ns
@@ -112,7 +112,7 @@ An UP sets ``data``, a DN clears it, and a cycle with both sets ``err`` and hold
 Sensing window
 --------------
 
-A pad sees a sensor edge only after its precharge pulse has ended, some nanoseconds after the falling clock edge. The lead below is counted from the start of the sensor's 2 ns ramp to the rising edge that judges it. ``make window`` swept it from 48 to 1 ns in 1 ns steps on one slice without mismatch (commit 9fda622, extracted slice).
+A pad sees a sensor edge only after its precharge pulse has ended, some nanoseconds after the falling clock edge. The lead below is counted from the start of the sensor's 2 ns ramp to the rising edge that judges it. ``make window`` swept it from 48 to 1 ns in 1 ns steps on one slice without mismatch (CI run of commit f4b3882, extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -123,20 +123,20 @@ A pad sees a sensor edge only after its precharge pulse has ended, some nanoseco
      - Worst decision delay in the window
    * - tt
      - 41 to 1 ns
-     - 1.22 ns
+     - 1.21 ns
    * - ss_cold
      - 36 to 1 ns
-     - 4.65 ns
+     - 4.75 ns
    * - ff_hot
      - 43 to 1 ns
-     - 0.69 ns
+     - 0.71 ns
 
 An edge must therefore arrive at least 9, 14 and 7 ns after the falling clock edge at tt, ss_cold and ff_hot. Earlier edges lose the down step that follows an up step.
 
 Specification
 -------------
 
-Every figure comes from the whole CI run on a clean clone of commit a908e53. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. Each slice, ladder and core together, is extracted from its layout (Magic, capacitance only) in every run, and the AND tree is a schematic. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice by the analog configuration. Both configurations ended SIGNOFF PASS.
+Every figure comes from the whole CI run on a clean clone of commit f4b3882. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows, 5 for the tree's row and 2 for the false-edge row. Each slice, ladder and core together, and the AND tree are extracted from their layouts (Magic, capacitance only) in every run, while the wires between them and the pad plates are still estimates. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice and the tree's row to the drawn tree by their analog configurations. All three configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -152,127 +152,133 @@ Every figure comes from the whole CI run on a clean clone of commit a908e53. The
      - 0 bits
      - 0 bits
      - tt
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``link``: 60 LFSR bits recovered, every corner
      - 0 bits
      - 0 bits
      - tt, ss_cold, ff_hot
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``step_100mv``: +-100 mV pad step detected with its direction
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``trip_up``: UP trip point above VDD/2, mean +-3 sigma
      - 25 to 75 mV
-     - 33.0 to 73.2 mV
-     - 73.2 mV at ff_hot, 1.98 V
-     - CI, a908e53
+     - 34.4 to 67.6 mV
+     - 67.6 mV at ff_hot, 1.98 V
+     - CI, f4b3882
      - extracted slice, met
    * - ``trip_dn``: DN trip point below VDD/2, mean +-3 sigma
      - 25 to 75 mV
-     - 37.7 to 69.2 mV
-     - 69.2 mV at ss_cold, 1.98 V
-     - CI, a908e53
+     - 33.4 to 64.8 mV
+     - 33.4 mV at ss_cold, 1.62 V
+     - CI, f4b3882
      - extracted slice, met
    * - ``false_edges``: false UP or DN over 60 idle cycles
      - 0 edges
      - 0 edges
      - every corner, 1.62 and 1.98 V, 2 samples each
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``delay``: sense clock edge to valid UP/DN
      - at most 8 ns
-     - 5.78 ns
+     - 6.37 ns
      - ss_cold
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``wake``: power-down release to the first correct bit
      - at most 500 ns
      - 440.7 ns
      - ss_cold, worst of four release cases
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``pd_current``: analog supply current in power-down
      - at most 100 nA
      - 4.09 nA
      - ff_hot
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``active_power``: analog active power at 10 MHz
      - at most 140 uW
-     - 128.2 uW
+     - 131.9 uW
      - tt
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``slice_step``: +-100 mV step on one slice
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, a908e53
+     - CI, f4b3882
      - extracted slice, met
+   * - ``tree_merge``: wrong UP or DN over every input pattern of the tree
+     - 0 errors
+     - 0 errors
+     - every corner, 5 samples each
+     - CI, f4b3882
+     - extracted tree, met
    * - ``ber``: log10 of the bit error rate at a 100 mV step
      - at most -9
-     - -2121
+     - -3342
      - ff_hot
-     - CI, a908e53
+     - CI, f4b3882
      - model from runs of the extracted slice, met
    * - ``model_agreement``: 50% detection step, model against transistors
      - at most 10 mV
-     - 0.93 mV
+     - 1.30 mV
      - tt
-     - CI, a908e53
+     - CI, f4b3882
      - model against the extracted macro, met
    * - ``ctrl_bench``: controller's self-checking bench
      - 0 failures
      - 0 failures
      - Icarus, 3,233 cycles
-     - CI, a908e53
+     - CI, f4b3882
      - RTL, met
    * - ``ctrl_reset``: unknown outputs after reset
      - 0 outputs
      - 0 outputs
      - Icarus, 300 power-up cases
-     - CI, a908e53
+     - CI, f4b3882
      - RTL, met
    * - ``flow_violations``: routing and antenna violations
      - 0
      - 0
      - routed rx_ctrl
-     - CI, a908e53
+     - CI, f4b3882
      - routed layout, met
    * - ``flow_setup_slack``: worst setup slack, 5% derate
      - at least 0 ns
      - 7.53 ns
      - ss_n40C_1v60
-     - CI, a908e53
+     - CI, f4b3882
      - routed layout, met
    * - ``flow_hold_slack``: worst hold slack, 5% derate
      - at least 0 ns
      - 0.25 ns
      - ff_n40C_1v95
-     - CI, a908e53
+     - CI, f4b3882
      - routed layout, met
    * - ``step_75mv`` (stretch): +-75 mV step, no mismatch
      - 0 errors
      - 0 errors
      - every corner
-     - CI, a908e53
-     - extracted slice, met
+     - CI, f4b3882
+     - extracted slice and tree, met
    * - ``wake_250ns`` (stretch)
      - at most 250 ns
      - 440.7 ns
      - ss_cold
-     - CI, a908e53
-     - extracted slice, missed
+     - CI, f4b3882
+     - extracted slice and tree, missed
    * - ``ctrl_leakage`` (stretch): controller leakage from the cell library
      - reported
      - 750.5 nW
      - ff_100C_1v95
-     - CI, a908e53
+     - CI, f4b3882
      - routed layout, reported
 
 Bit error rate
@@ -284,7 +290,7 @@ The bit error rate comes from the model of errors and noise, whose inputs are bl
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (model, CI on a908e53)
+   * - Figure (model, CI on f4b3882)
      - tt
      - ss_cold
      - ff_hot
@@ -293,19 +299,19 @@ The bit error rate comes from the model of errors and noise, whose inputs are bl
      - 44.71 mV
      - 54.66 mV
    * - worst threshold, UP and DN
-     - 64.8, 66.6 mV
-     - 55.3, 61.4 mV
-     - 76.2, 66.9 mV
+     - 65.4, 62.5 mV
+     - 56.8, 54.5 mV
+     - 70.2, 67.6 mV
    * - noise estimate per amplifier
-     - 0.459 mV
+     - 0.458 mV
      - 0.455 mV
-     - 0.482 mV
+     - 0.481 mV
    * - log10 of the bit error rate
-     - -4611
-     - -6244
-     - -2121
+     - -4980
+     - -7858
+     - -3342
 
-At tt the model's 50% detection step of the four-pad OR is 53.61 mV for UP and 52.88 mV for DN, against 54.54 and 53.62 mV for the nominal transistor macro.
+At tt the model's 50% detection step of the four-pad OR is 51.93 mV for UP and 49.50 mV for DN, against 52.67 and 50.80 mV for the nominal transistor macro.
 
 Receive controller
 ------------------
@@ -316,7 +322,7 @@ rx_ctrl is placed and routed by the stock OpenROAD flow for sky130_fd_sc_hd in a
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (routed layout, CI on a908e53)
+   * - Figure (routed layout, CI on f4b3882)
      - ss_n40C_1v60
      - ff_n40C_1v95
      - ff_100C_1v95

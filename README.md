@@ -27,37 +27,40 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit a908e53 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows and 2 for the false-edge row. Each slice in every run, ladder and core together, is extracted from its layout (Magic, capacitance only); the AND tree is a schematic with estimated wire loads. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice by the analog configuration. Both configurations ended SIGNOFF PASS. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the receiver's ports, timing and curves.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit f4b3882 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows, 5 for the tree's row and 2 for the false-edge row. Each slice, ladder and core together, and the AND tree are extracted from their layouts (Magic, capacitance only) in every run. The wires between the slices and the tree, and the pad plates, are still estimates in `rx_macro.spice`, because the macro itself is not drawn yet. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice and the tree's row to the drawn tree by their analog configurations. All three configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted slice | met |
-| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted slice | met |
-| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted slice | met |
-| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 33.0 to 73.2 mV | 73.2 mV at ff_hot, 1.98 V | extracted slice | met |
-| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 37.7 to 69.2 mV | 69.2 mV at ss_cold, 1.98 V | extracted slice | met |
-| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted slice | met |
-| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 5.78 ns | ss_cold | extracted slice | met |
-| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted slice | met |
-| `pd_current`: analog supply current in power-down | at most 100 nA | 4.09 nA | ff_hot | extracted slice | met |
-| `active_power`: analog active power at 10 MHz | at most 140 uW | 128.2 uW | tt | extracted slice | met |
+| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted slice and tree | met |
+| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted slice and tree | met |
+| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted slice and tree | met |
+| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 34.4 to 67.6 mV | 67.6 mV at ff_hot, 1.98 V | extracted slice | met |
+| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 33.4 to 64.8 mV | 33.4 mV at ss_cold, 1.62 V | extracted slice | met |
+| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted slice and tree | met |
+| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 6.37 ns | ss_cold | extracted slice and tree | met |
+| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted slice and tree | met |
+| `pd_current`: analog supply current in power-down | at most 100 nA | 4.09 nA | ff_hot | extracted slice and tree | met |
+| `active_power`: analog active power at 10 MHz | at most 140 uW | 131.9 uW | tt | extracted slice and tree | met |
 | `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted slice | met |
-| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -2121 | ff_hot | model, from runs of the extracted slice | met |
-| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 0.93 mV | tt | model against the extracted macro | met |
+| `tree_merge`: wrong UP or DN over every input pattern of the tree | 0 errors | 0 errors | every corner, 5 samples each | extracted tree | met |
+| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -3342 | ff_hot | model, from runs of the extracted slice | met |
+| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 1.30 mV | tt | model against the extracted macro | met |
 | `ctrl_bench`: controller's self-checking bench | 0 failures | 0 failures | Icarus, 3,233 cycles | RTL | met |
 | `ctrl_reset`: unknown outputs after reset | 0 outputs | 0 outputs | Icarus, 300 power-up cases | RTL | met |
 | `flow_violations`: routing and antenna violations | 0 | 0 | routed rx_ctrl | routed layout | met |
 | `flow_setup_slack`: worst setup slack, 5% derate | at least 0 ns | 7.53 ns | ss_n40C_1v60 | routed layout, extracted RC | met |
 | `flow_hold_slack`: worst hold slack, 5% derate | at least 0 ns | 0.25 ns | ff_n40C_1v95 | routed layout, extracted RC | met |
-| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted slice | met |
-| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted slice | missed |
+| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted slice and tree | met |
+| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted slice and tree | missed |
 | `ctrl_leakage` (stretch): controller leakage | reported | 750.5 nW | ff_100C_1v95 | routed layout | reported |
 
-The trip spacing follows the supply because the ladder is ratiometric, so the trip points sit near 46 mV at 1.62 V and near 58 mV at 1.98 V. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The power-down current rose from 1.20 nA with the schematic ladder (CI on commit 826b7a6) to 4.09 nA, because the kit's models let the drawn ladder's narrow driver fingers leak more per um than the schematic's single wide devices (design notes). The planted fault `ladder_switch_short` draws the ladder's power-down switch at the minimum length in both the schematic and `layout/ladder.py` and redraws `rx_slice.gds`; in the same CI run its `sleep` run drew 1,057 nA and failed `pd_current`.
+Every trip point, mean +-3 sigma, lies between 33.4 and 67.6 mV, inside the 30 to 70 mV that leaves 5 mV to each of the specification's limits. Before, the UP trip point reached 73.2 mV at ff_hot and 1.98 V (CI on commit a908e53), because its offset moved from -1.2 to +7.6 mV over the corners. Probes on the extracted slice showed that the other amplifier's decision explains at most 1.8 mV of that, and a neutraliser of about 1 fF of metal from the pad to each amplifier's reference-side drain now keeps the nominal offsets within -3.1 to +2.8 mV at every corner and supply (design notes, Trip window). The ladder is ratiometric, so the trip points sit near 45 mV at 1.62 V and near 57 mV at 1.98 V. The neutraliser is metal, so it follows Magic's extraction variants more than the replicas do (Layout).
 
-The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brought it to 5.70 ns at the cost of 6 uW and 1.2 mV on the highest UP trip point (5.78 ns on the drawn slice). The four attempts are in the design notes.
+The delay rose from 5.78 ns (CI on commit a908e53) to 6.37 ns with the drawn tree, whose clock edge is slower than the schematic's (design notes, Slower clock edge on the drawn tree), and the neutraliser, and the active power from 128.2 to 131.9 uW. The tree's own row gives a worst clock-to-output delay of 5.37 ns at tt, 5.83 ns at ss_cold and 5.17 ns at ff_hot with its inputs arriving 4.65 ns after the clock edge. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The power-down current is 4.09 nA, most of it from the drawn ladder's narrow driver fingers (design notes). The planted fault `ladder_switch_short` draws the ladder's power-down switch at the minimum length in both the schematic and `layout/ladder.py` and redraws `rx_slice.gds`, and its `sleep` run fails `pd_current`. The tree's planted fault `tree_input_on_dn` is refused by LVS.
 
-The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings) and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
+The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brought it to 5.70 ns at the cost of 6 uW. The four attempts are in the design notes.
+
+The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings), the drawn tree's clock check in its block testbench at ss_cold and two crossings, the CI wall time over its 30-minute aim, the macro that is not drawn yet, and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
 ## Ports
 
@@ -143,15 +146,15 @@ Every trip point stays within 25 to 75 mV, but the neutraliser makes the UP trip
 
 ## Sensing window and crossings
 
-A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run of 2026-12-23 on the drawn slice of commit 9fda622 simulated the extracted slice without mismatch (144 runs, 15.5 CPU-min).
+A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds after the falling clock edge. `make window` moves the sensor edges of `slice_step` from 48 ns to 1 ns ahead of the rising edge that judges them, in 1 ns steps, and writes `build/window/window.csv`. The lead is counted to the start of the sensor's 2 ns ramp. The run in the CI run of commit f4b3882 simulated the extracted slice with the neutraliser, without mismatch (144 runs).
 
 | Corner | Leads with every decision right | Worst decision delay in the window |
 |---|---|---|
-| tt | 41 to 1 ns | 1.22 ns |
-| ss_cold | 36 to 1 ns | 4.65 ns |
-| ff_hot | 43 to 1 ns | 0.69 ns |
+| tt | 41 to 1 ns | 1.21 ns |
+| ss_cold | 36 to 1 ns | 4.75 ns |
+| ff_hot | 43 to 1 ns | 0.71 ns |
 
-An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. The drawn core with the schematic ladder gave the same leads and delays within 0.04 ns (commit e29f925). Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
+An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. The slice without the neutraliser (commit 9fda622) gave the same leads and 1.22, 4.65 and 0.69 ns. The drawn core with the schematic ladder gave the same leads and delays within 0.04 ns (commit e29f925). Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
 
 `make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's and the tree's testbenches run on the cells as `signoff extract` writes them from their layouts (`benches/blocks/drawn.toml`, `signoff/and_tree.toml`). The passive crossings' configuration of the macro lists the same drawn cells as `signoff/mikpad_rx.toml`, and each macro run prints the step on pad 0 (`pad_step_mv`), which shows that the pads carry their load. The run of 2026-12-23 on commit 59ca6dd, with the drawn neutraliser and the drawn tree (25 runs, 8.8 CPU-min), wrote `build/crossings/crossings.csv`.
 
@@ -168,7 +171,7 @@ The drawn ladder misses its two open budgets at every crossing: the vmid residua
 
 ## Model of errors and noise
 
-The bit error rate cannot be simulated, so it comes from a model whose parameters are block runs at the same corner. `mikpad/model.py` holds its equations, and the `model` bench (`scripts/model.py`) is a command bench that signoff runs at tt, ss_cold and ff_hot on its cells rx_slice (extracted) and and_tree. Each of its decks includes signoff's header and netlist before any file under `circuits/`, and ngspice keeps the first definition of a subcircuit, so the schematic copies that the decks' own includes bring are ignored (the log of every slice and macro deck in the model's tt run folder of commit 9fda622 says "redefinition of .subckt rx_slice, ignored", and its `cells.spice` holds rx_slice as extracted by Magic). At each corner it runs, in its own folder:
+The bit error rate cannot be simulated, so it comes from a model whose parameters are block runs at the same corner. `mikpad/model.py` holds its equations, and the `model` bench (`scripts/model.py`) is a command bench that signoff runs at tt, ss_cold and ff_hot on its cells rx_slice and and_tree, both extracted. Each of its decks includes signoff's header and netlist before any file under `circuits/`, and ngspice keeps the first definition of a subcircuit, so the schematic copies that the decks' own includes bring are ignored (the log of every slice and macro deck in the model's tt run folder of commit 9fda622 says "redefinition of .subckt rx_slice, ignored", and its `cells.spice` holds rx_slice as extracted by Magic). At each corner it runs, in its own folder:
 
 - the tap spacing, read on the extracted slice's vhi, vmid and vlo after 2 us with `preset` high (`benches/model/ladder_op.sp`);
 - ten mismatch samples of one slice, each the trip bench's own search after a self-set cycle, with the window widened to 150 mV so that a trip beyond the step is a figure and not a failed run. Mismatch is off in signoff's header for a row without samples, so each sample runs under a copy of the header with the kit's mismatch switch on and its seed set to 1 to 10;
@@ -180,14 +183,14 @@ Each amplifier's threshold is the spacing plus its offset, and the 3-sigma worst
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | tap spacing | 49.69 mV | 44.71 mV | 54.66 mV |
-| UP offset, mean and sigma | 4.38, 3.56 mV | -0.93, 3.84 mV | 8.03, 4.51 mV |
-| DN offset, mean and sigma | 3.65, 4.43 mV | 3.54, 4.37 mV | 0.36, 3.97 mV |
-| worst threshold, UP and DN | 64.8, 66.6 mV | 55.3, 61.4 mV | 76.2, 66.9 mV |
-| noise estimate per amplifier | 0.459 mV | 0.455 mV | 0.482 mV |
-| of which pad, replica, front end | 127, 171, 406 uV | 110, 147, 417 uV | 139, 187, 422 uV |
-| `ber_log10` | -4611 | -6244 | -2121 |
+| UP offset, mean and sigma | 2.69, 4.32 mV | 0.37, 3.90 mV | 2.88, 4.22 mV |
+| DN offset, mean and sigma | 0.27, 4.18 mV | -2.88, 4.22 mV | 1.20, 3.92 mV |
+| worst threshold, UP and DN | 65.4, 62.5 mV | 56.8, 54.5 mV | 70.2, 67.6 mV |
+| noise estimate per amplifier | 0.458 mV | 0.455 mV | 0.481 mV |
+| of which pad, replica, front end | 126, 170, 406 uV | 110, 146, 417 uV | 138, 186, 422 uV |
+| `ber_log10` | -4980 | -7858 | -3342 |
 
-At tt the model's 50% step of the four-pad OR is 53.61 mV for UP and 52.88 mV for DN, and the nominal macro's bisection gives 54.54 and 53.62 mV, so `step50_error_mv` is 0.93 mV. The seeds are those of the CI run of commit 826b7a6, but the extracted slice now holds the ladder's devices too, so each seed draws other values. These ten samples give wider offsets (UP sigma 3.56 to 4.51 mV against 2.05 to 2.94 mV), and `ber_log10` at ff_hot moved from -3180 to -2121. The planted fault `tap_bars_long` draws the two tap bars around vmid twice as long, which takes the spacing to 99.7 mV at ff_hot. Its worst threshold then lies beyond the 100 mV step and `ber` rounds to 0 at tt and ff_hot (-20.8 at ss_cold, where the spacing is 81.5 mV), so the fault is caught in CI.
+At tt the model's 50% step of the four-pad OR is 51.93 mV for UP and 49.50 mV for DN, and the nominal macro's bisection gives 52.67 and 50.80 mV, so `step50_error_mv` is 1.30 mV. With the neutraliser the UP offset mean at ff_hot fell from 8.03 mV (CI on commit a908e53) to 2.88 mV, and `ber_log10` at ff_hot moved from -2121 to -3342. The planted fault `tap_bars_long` draws the two tap bars around vmid twice as long, which takes the spacing to 99.7 mV at ff_hot. Its worst threshold then lies beyond the 100 mV step and `ber` rounds to 0 at tt and ff_hot (-20.8 at ss_cold, where the spacing is 81.5 mV), so the fault is caught in CI.
 
 ## Receive controller
 
@@ -208,22 +211,23 @@ The worst setup path is `rst_n`'s recovery at the falling-edge flop of `valid`, 
 
 ## Benches and CPU time
 
-Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. Every transient runs with ngspice's trtol at 2 and steps of at most 1 ns, which keeps the figures within 0.02 ns and 0.03 mV of finer steps (design notes). The times below are the wall time of one run at ss_cold in the CI run named under Results, on the extracted slice, with eight runs sharing the cores, read from the run folders' file times.
+Each bench is a plain ngspice deck in `benches/` that prints the figure names of the specification's table. Block testbenches in `benches/blocks/` run with `make block`. The CPU time of one run at ss_cold without mismatch was taken with `/usr/bin/time` around `signoff sim` on the schematic of the first cut, and the trip search's after its shortening. Every transient runs with ngspice's trtol at 2 and steps of at most 1 ns, which keeps the figures within 0.02 ns and 0.03 mV of finer steps (design notes). The times below are the wall time of one run at ss_cold in the CI run named under Results, on the extracted slice and tree, with eight runs sharing the cores, read from the run folders' file times.
 
 | Bench | Circuit | Runs in CI | Wall time of one run at ss_cold in CI |
 |---|---|---|---|
-| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 6 to 7 s |
-| `idle` | rx_macro, 60 idle cycles | 12 | 160 to 176 s |
-| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 35 to 43 s |
-| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 263 s |
-| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 179 s |
-| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 8 s, at ff_hot, its only corner |
+| `trip` | one rx_slice, self-set cycle and a search by `alter` from a 30 mV bracket | 180 | 8 s |
+| `idle` | rx_macro, 60 idle cycles | 12 | about 298 s |
+| `step` | rx_macro, +-100 mV steps on all and on one pad | 30 (+3 at 75 mV) | 60 to 72 s |
+| `link` | rx_macro and rx_ctrl, 60 LFSR bits after a wake-up | 3 | 464 s |
+| `wake` | rx_macro and rx_ctrl, four wake-up cases | 3 | 251 s |
+| `sleep` | rx_macro, clock stopped in power-down | 1 (+1 for the planted fault) | 11 s, at ff_hot, its only corner |
 | `slice_step` | one rx_slice, +-100 mV and quiet cycles | 30 | 4 s |
-| `model` | the slice's tap spacing, ten slice searches, three .noise runs, and at tt the macro's search | 3 (+3 for the planted fault) | 70 s (117 s at tt with the macro's search) |
+| `tree_merge` | the extracted and_tree, 36 cycles of input patterns through the slices' drivers | 15 | 32 s |
+| `model` | the slice's tap spacing, ten slice searches, three .noise runs, and at tt the macro's search | 3 (+3 for the planted fault) | 72 s (135 s at tt with the macro's search) |
 | `ctrl` | rx_ctrl in Icarus, the self-checking bench and the reset test | 1 (+1 for the planted fault) | 3 s, no corner |
 | `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 52 s, no corner (57 CPU-s on two cores) |
 
-The whole `.ci/run` on a clean clone of commit a908e53 with an empty HOME took 23.6 min wall and 125.9 CPU-min (user and sys) on 8 cores, within the 200 CPU-minute budget that a 2-core machine needs, with the extracted slice in every run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one on `rx_slice`, `make window` and `make datasheet`. It passed 266 tests, ended SIGNOFF PASS on both configurations and drew the figures in `doc/figures/`. The extracted ladder adds 10 to 27% to the time of each macro run. The CI run of commit 826b7a6, with the schematic ladder, took 19.3 min wall and 104.3 CPU-min. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
+The whole `.ci/run` on a clean clone of commit f4b3882 with an empty HOME took 32.9 min wall and 192.1 CPU-min (user and sys) on 8 cores, with the extracted slice and tree in every run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one each on `rx_slice` and `and_tree`, `make window` and `make datasheet`. It passed 271 tests, ended SIGNOFF PASS on all three configurations and drew the figures in `doc/figures/`. That is within the 200 CPU-minute budget that a 2-core machine needs, but over the 30-minute aim, and it stands on the pending list. A few short runs of the extraction variants and a probe of the tree's testbench shared the machine for about 3 CPU-min during that run. The extracted tree makes each macro run 30 to 75% longer than with the schematic tree (the `link` run at ss_cold 464 s against 263 s), which is most of the rise from the CI run of commit a908e53, 23.6 min wall and 125.9 CPU-min. The extracted ladder adds 10 to 27% to the time of each macro run. The CI run of commit 826b7a6, with the schematic ladder, took 19.3 min wall and 104.3 CPU-min. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
 
 ## Repository
 
