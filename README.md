@@ -60,7 +60,7 @@ The delay rose from 5.78 ns (CI on commit a908e53) to 6.37 ns with the drawn tre
 
 The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brought it to 5.70 ns at the cost of 6 uW. The four attempts are in the design notes.
 
-The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings), the drawn tree's clock check in its block testbench at ss_cold and two crossings, the CI wall time over its 30-minute aim, the macro that is not drawn yet, and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
+The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings), the drawn tree's clock check in its block testbench at ss_cold and two crossings, the macro that is not drawn yet, and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
 ## Ports
 
@@ -95,7 +95,7 @@ On a fresh machine these two commands do all the set-up:
 
 Both commands were run on a clean clone of commit 2686463 with an empty HOME and PATH set to `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, so that the first `python3` was the system's own Python 3.13.5, which is marked externally managed and refuses `pip install`. `make test` made the virtual environment and passed 266 tests in 29.8 s, and `make link` then gave 0 bit errors and 128.2 uW at tt for the row `link_tt` in 259 s.
 
-`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` the three sign-off runs. `make layout` writes the slice's, the ladder's and the AND tree's GDS to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png` and `doc/and_tree.png` from them. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice and the tree, builds the controller, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, runs `make window` and `make datasheet`, and prints the pending list.
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` the three sign-off runs. `make layout` writes the slice's, the ladder's and the AND tree's GDS to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png` and `doc/and_tree.png` from them. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice and the tree, builds the controller, runs the tests and `signoff run` whole on each configuration in `signoff/` with `make window` beside them, runs `make datasheet`, and prints the pending list.
 
 ## Layout
 
@@ -227,7 +227,7 @@ Each bench is a plain ngspice deck in `benches/` that prints the figure names of
 | `ctrl` | rx_ctrl in Icarus, the self-checking bench and the reset test | 1 (+1 for the planted fault) | 3 s, no corner |
 | `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 52 s, no corner (57 CPU-s on two cores) |
 
-The whole `.ci/run` on a clean clone of commit f4b3882 with an empty HOME took 32.9 min wall and 192.1 CPU-min (user and sys) on 8 cores, with the extracted slice and tree in every run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one each on `rx_slice` and `and_tree`, `make window` and `make datasheet`. It passed 271 tests, ended SIGNOFF PASS on all three configurations and drew the figures in `doc/figures/`. That is within the 200 CPU-minute budget that a 2-core machine needs, but over the 30-minute aim, and it stands on the pending list. A few short runs of the extraction variants and a probe of the tree's testbench shared the machine for about 3 CPU-min during that run. The extracted tree makes each macro run 30 to 75% longer than with the schematic tree (the `link` run at ss_cold 464 s against 263 s), which is most of the rise from the CI run of commit a908e53, 23.6 min wall and 125.9 CPU-min. The extracted ladder adds 10 to 27% to the time of each macro run. The CI run of commit 826b7a6, with the schematic ladder, took 19.3 min wall and 104.3 CPU-min. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
+The whole `.ci/run` on a clean clone of commit f4b3882 with an empty HOME took 32.9 min wall and 192.1 CPU-min (user and sys) on 8 cores, with the extracted slice and tree in every run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one each on `rx_slice` and `and_tree`, `make window` and `make datasheet`. It passed 271 tests, ended SIGNOFF PASS on all three configurations and drew the figures in `doc/figures/`. That was over the 30-minute aim, so `.ci/run` now runs `make window` beside the tests and sign-off runs. The whole `.ci/run` on a clean clone of commit 4b0c0e8, which differs from f4b3882 in that and in documents only, then took 27.4 min wall and 174.7 CPU-min with the same table, within the 30-minute aim and the 200 CPU-minute budget that a 2-core machine needs. The extracted tree makes each macro run 30 to 75% longer than with the schematic tree (the `link` run at ss_cold 464 s against 263 s), which is most of the rise from the CI run of commit a908e53, 23.6 min wall and 125.9 CPU-min. The extracted ladder adds 10 to 27% to the time of each macro run. The CI run of commit 826b7a6, with the schematic ladder, took 19.3 min wall and 104.3 CPU-min. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
 
 ## Repository
 
