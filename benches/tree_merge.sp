@@ -127,14 +127,21 @@ while k lt cycles
   end
 
   * delay of each output that rises, and the dynamic node of each that must stay low
-  * An output that never rises in its cycle is already counted above, so its delay is left out.
+  * An output that never rises in its cycle is already counted above, so its delay is left out;
+  * one that is right but gives no delay is a missing measure.
   let start = edge - 1e-9
   let evaluated = edge + 49e-9
   if want_up
     let delay = -1
     meas tran delay trig v(clk) val=$&half td=$&start rise=1 targ v(up) val=$&half td=$&start rise=1
-    if delay gt 0 and delay lt 50e-9 and delay gt worst_delay
-      let worst_delay = delay
+    if delay le 0 or delay ge 50e-9
+      if up_min ge high
+        let missing = missing + 1
+      end
+    else
+      if delay gt worst_delay
+        let worst_delay = delay
+      end
     end
   else
     let node_low = -999
@@ -149,8 +156,14 @@ while k lt cycles
   if want_dn
     let delay = -1
     meas tran delay trig v(clk) val=$&half td=$&start rise=1 targ v(dn) val=$&half td=$&start rise=1
-    if delay gt 0 and delay lt 50e-9 and delay gt worst_delay
-      let worst_delay = delay
+    if delay le 0 or delay ge 50e-9
+      if dn_min ge high
+        let missing = missing + 1
+      end
+    else
+      if delay gt worst_delay
+        let worst_delay = delay
+      end
     end
   else
     let node_low = -999
