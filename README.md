@@ -121,7 +121,7 @@ The AND tree is a drawn cell of its own. `layout/and_tree.py` draws it with klay
 
 | Part | How it is drawn |
 |---|---|
-| UP and DN halves | mirror images about the tree's vertical axis, UP on the left, each with its domino (precharge, four identical input devices, foot, keeper, evaluation inverter), output latch, clamp and 4 by 4 um wake MIM, so `up` and `dn` see the same wiring (8.00 fF each, extracted) |
+| UP and DN halves | mirror images about the tree's vertical axis, UP on the left, each with its domino (precharge, four identical input devices, foot, keeper, evaluation inverter), output latch, clamp and 4 by 4 um wake MIM, so `up` and `dn` see the same wiring (8.00 fF each, extracted by `signoff extract` on commit 59ca6dd) |
 | clock driver | on the axis, the four `clk_s` output rows two on each side, so `clk_s` leaves on met3 at the axis; the first two stages and the merge clock beside the third stage |
 | decoupling | the 3 pF of MOS decap (four 10/4 um devices on `vtree`, eight on `vclk`) in a band under the rails, with the pd headers and the clamps at the rails' ends |
 | input ports | on the top edge at 1.2 um steps about the axis: `up_b0`, `dn_b0`, `up_b1`, `dn_b1` on the left and slices 3 and 2 in the mirror positions on the right; each input runs on one track to its gate, and the UP tracks are of one length (the DN tracks that cross the axis are 2.4 um longer) |
