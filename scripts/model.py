@@ -167,10 +167,10 @@ class Search:
         return model.half_step(self.missed_mv, self.detected_mv)
 
 
-def search_steps(centre_mv, judge):
-    """Both searches run together, one run per step pair; judge(run, up_mv, dn_mv) gives
-    (up fired, up pad step, dn fired, dn pad step)."""
-    up, dn = Search("up", centre_mv), Search("dn", centre_mv)
+def search_steps(centres_mv, judge):
+    """Both searches run together, one run per step pair, each bracket on its own centre
+    (up, dn); judge(run, up_mv, dn_mv) gives (up fired, up pad step, dn fired, dn pad step)."""
+    up, dn = Search("up", centres_mv[0]), Search("dn", centres_mv[1])
     last = {"up": up.low, "dn": dn.low}
     for run in range(SEARCH_RUNS):
         up_next, dn_next = up.next(), dn.next()
@@ -187,8 +187,9 @@ def search_steps(centre_mv, judge):
     raise RunError(f"the search did not close in {SEARCH_RUNS} runs")
 
 
-def macro_trips(env):
-    """The nominal macro's up and dn steps, all four pads stepped together."""
+def macro_trips(env, centres_mv):
+    """The nominal macro's up and dn steps, all four pads stepped together, each search
+    bracketing the model's prediction first, so that a moved threshold costs no extra runs."""
     vdd = float(env["VDD"])
     body = read(os.path.join(ROOT, "benches/model/macro_step.sp"))
 
@@ -197,7 +198,7 @@ def macro_trips(env):
         return (found["up_level"] > vdd / 2, (found["step_up_min_mv"] + found["step_up_max_mv"]) / 2,
                 found["dn_level"] > vdd / 2, (found["step_dn_min_mv"] + found["step_dn_max_mv"]) / 2)
 
-    return search_steps(29 * vdd, judge)
+    return search_steps(centres_mv, judge)
 
 
 def main():
@@ -241,14 +242,14 @@ def main():
         print(f"ber_log10 = {round(ber, 2) + 0.0:.2f}")
 
         if env["CORNER"] == NOMINAL_CORNER:
-            macro_up, macro_dn, runs = macro_trips(env)
+            predicted = {side: model.step50_mv(model.threshold_mv(values["spacing_mv"], values["offset_mean_mv"]),
+                                               values["noise_mv"]) for side, values in sides.items()}
+            macro_up, macro_dn, runs = macro_trips(env, (predicted["up"], predicted["dn"]))
             errors = []
             for side, macro in (("up", macro_up), ("dn", macro_dn)):
-                values = sides[side]
-                predicted = model.step50_mv(model.threshold_mv(values["spacing_mv"], values["offset_mean_mv"]),
-                                            values["noise_mv"])
-                errors.append(abs(predicted - macro))
-                print(f"step50_{side}_model_mv = {predicted:.3f}")
+                predicted_mv = predicted[side]
+                errors.append(abs(predicted_mv - macro))
+                print(f"step50_{side}_model_mv = {predicted_mv:.3f}")
                 print(f"step50_{side}_macro_mv = {macro:.3f}")
             print(f"macro_search_runs = {runs}")
             print(f"step50_error_mv = {max(errors):.3f}")

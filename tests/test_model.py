@@ -79,15 +79,30 @@ def test_half_step_needs_a_miss_below_a_detection():
 
 @pytest.mark.parametrize("trip", [57.3, 26.0, 140.0])
 def test_search_finds_a_trip_inside_and_beyond_the_first_bracket(trip):
-    up, dn, runs = bench.search_steps(52.2, lambda run, up_mv, dn_mv: (up_mv >= trip, up_mv, dn_mv >= trip - 3, dn_mv))
+    up, dn, runs = bench.search_steps((52.2, 52.2), lambda run, up_mv, dn_mv: (up_mv >= trip, up_mv, dn_mv >= trip - 3, dn_mv))
     assert up == pytest.approx(trip, abs=1.0)
     assert dn == pytest.approx(trip - 3, abs=1.0)
     assert runs <= bench.SEARCH_RUNS
 
 
+def test_search_brackets_each_side_on_its_own_centre():
+    first = []
+
+    def judge(run, up_mv, dn_mv):
+        if run == 0:
+            first.extend((up_mv, dn_mv))
+        return up_mv >= 92.0, up_mv, dn_mv >= 45.0, dn_mv
+
+    up, dn, runs = bench.search_steps((92.7, 44.1), judge)
+    assert first == [pytest.approx(92.7), pytest.approx(44.1)]
+    assert up == pytest.approx(92.0, abs=1.0)
+    assert dn == pytest.approx(45.0, abs=1.0)
+    assert runs <= 7
+
+
 def test_search_fails_beyond_the_window():
     with pytest.raises(model.ModelError):
-        bench.search_steps(52.2, lambda run, up_mv, dn_mv: (False, up_mv, dn_mv >= 50, dn_mv))
+        bench.search_steps((52.2, 52.2), lambda run, up_mv, dn_mv: (False, up_mv, dn_mv >= 50, dn_mv))
 
 
 HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 num_threads=1\n.temp 27\n"
