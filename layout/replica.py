@@ -6,12 +6,14 @@ TAB_WIDTH = 0.6
 TAB_CLEAR = 1.5
 
 
-def draw_replicas(drawing, x, y, width, heights, gap, tabs, tab_end):
+def draw_replicas(drawing, x, y, width, heights, gap, tabs, tab_end, column):
     """Two plates side by side under one lid, ref_hi on the left; (x, y) is the lid's lower left.
 
     heights gives each plate's height, so each can be trimmed to its own node. tabs gives the x of each plate's met4 tab, which leaves the plate's bottom edge and runs down
-    to tab_end, where it lands on met2. The lid's vssa tie runs along the bottom on met4 with a
-    gap for each tab. Returns the tie's spot for vssa on met4 at its left end.
+    to tab_end, where it lands on met2. column is the x of the pad's met4 column, which passes up
+    between the plates. The lid's vssa tie runs along the bottom on met4 with a gap for each tab
+    and for the column. Returns the tie's spots for vssa on met4 at its left and right ends, and
+    the lid's top edge.
     """
     tie_y = y + TIE_WIDTH / 2 + 0.5
     plate_y = tie_y + TIE_WIDTH / 2 + LID_MARGIN
@@ -27,11 +29,12 @@ def draw_replicas(drawing, x, y, width, heights, gap, tabs, tab_end):
     # lid and its tie
     drawing.box("met5", x, y, right, plate_y + height + LID_MARGIN)
     edges = [x + 0.5]
-    for tab_x in sorted(tabs):
+    for tab_x in sorted(tabs + (column,)):
         edges += [tab_x - TAB_CLEAR, tab_x + TAB_CLEAR]
     edges.append(right - 0.5)
     for left, end in zip(edges[::2], edges[1::2]):
         drawing.box("met4", left, tie_y - TIE_WIDTH / 2, end, tie_y + TIE_WIDTH / 2)
         for k in range(max(1, int((end - left - 0.8) / 1.6))):
             drawing.via(left + 0.8 + k * 1.6, tie_y, "met4", "met5")
-    return ("met4", x + 1.3, tie_y)
+    return {"vssa": ("met4", x + 1.3, tie_y), "tie_left": ("met4", edges[0], tie_y),
+            "tie_right": ("met4", edges[-1], tie_y), "top": plate_y + height + LID_MARGIN}

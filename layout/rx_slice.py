@@ -18,9 +18,14 @@ VDDA_RAIL_Y = 2.0
 VDDA_X = 32.0
 # pd leaves the header's gate contact on met2 to a via column clear of the core's met3
 PD_X = 51.5
-# the pad's landing on met5 for the plate, low on the pad's met4 column
-LANDING_Y = 23.6
-LANDING = 2.0
+# pins on the side edges: signals on met3, supplies on met4
+SUPPLY = 2.0
+FAST_Y = -3.5
+VDDA_LEFT_Y = 3.0
+# below the fast track and clear of the ladder's met4 under it
+VDDA_RIGHT_Y, VDDA_RIGHT = -5.2, 1.6
+# the clock and the outputs to the tree climb the empty strip right of the lid to pins near the top
+CLIMB = {"clk": (57.0, 101.0), "up_b": (58.0, 99.6), "dn_b": (59.0, 98.2)}
 
 
 def place(top, child, x, y):
@@ -28,11 +33,17 @@ def place(top, child, x, y):
 
 
 def draw(layout):
+    """Draws the slice and returns its pins, name to (layer, x, y) at each pin's centre.
+
+    Side pins sit flush inside the left or right edge, and the supplies, on both edges, are keyed
+    vdda_left, vdda_right, vssa_left and vssa_right. pad is the landing's centre on the top edge.
+    """
     core = Drawing("slice_core", layout)
     core_ports = slice_core.draw(core)
     taps = Drawing("ladder", layout)
     ladder_ports = ladder.draw(taps)
     d = Drawing("rx_slice", layout)
+    pins = {}
 
     # placement: the ladder's vmid stub under the core's vmid port
     dx = core_ports["vmid"][1] - ladder_ports["vmid"][1]
@@ -40,6 +51,14 @@ def draw(layout):
     place(d, core, 0, 0)
     place(d, taps, dx, dy)
     stub = {net: (x + dx, y + dy) for net, (_, x, y) in ladder_ports.items()}
+    left, right = d.cell.dbbox().left, d.cell.dbbox().right
+
+    def to_edge(name, layer, x, y, edge, width=0.3, key=None):
+        """A wire from x out to the edge, with the pin flush inside the edge at its end."""
+        end = edge + width / 2 if edge < x else edge - width / 2
+        d.wire(layer, x, y, end, y, width)
+        d.port(layer, name, end, y, width)
+        pins[key or name] = (layer, round(end, 3), round(y, 3))
 
     # taps straight up on met4 into the core's tap ports
     for net in ("vhi", "vmid", "vlo"):
@@ -64,7 +83,7 @@ def draw(layout):
 
     jog("vdda", TRACKS["vdda"], VDDA_X)
     d.via(VDDA_X, TRACKS["vdda"], "met3", "met4")
-    d.wire("met4", VDDA_X, TRACKS["vdda"], VDDA_X, VDDA_RAIL_Y)
+    d.wire("met4", VDDA_X, VDDA_RIGHT_Y, VDDA_X, VDDA_RAIL_Y)
     d.via(VDDA_X, VDDA_RAIL_Y, "met3", "met4")
 
     _, pd_x, pd_y = core_ports["pd"]
@@ -73,18 +92,40 @@ def draw(layout):
     jog("pd", TRACKS["pd"], PD_X)
     d.wire("met3", PD_X, TRACKS["pd"], PD_X, pd_y)
 
-    # the pad's landing for the plate
-    _, pad_x, _ = core_ports["pad"]
-    d.via(pad_x, LANDING_Y, "met4", "met5")
-    d.square("met5", pad_x, LANDING_Y, LANDING)
+    # the pad's landing for the plate, on the top edge
+    _, pad_x, landing_y = core_ports["landing"]
+    d.via(pad_x, landing_y, "met4", "met5")
+    d.port("met5", "pad", pad_x, landing_y, slice_core.LANDING)
+    pins["pad"] = ("met5", round(pad_x, 3), round(landing_y, 3))
 
-    # ports of rx_slice on metal, in the top cell
-    for name in ("vdda", "vssa", "clk", "pd", "preset", "up_b", "dn_b", "hit_up", "hit_dn"):
-        layer, x, y = core_ports[name]
-        d.port(layer, name, x, y)
-    d.port("met5", "pad", pad_x, LANDING_Y, LANDING)
+    # supplies at both edges: vssa from the ends of the lid's tie, vdda from the ladder's stub and
+    # from the column down from the core's rail
+    for key, edge in (("vssa_left", left), ("vssa_right", right)):
+        _, x, y = core_ports[key]
+        to_edge("vssa", "met4", x, y, edge, SUPPLY, key)
+    x, _ = stub["vdda"]
+    d.wire("met4", x, TRACKS["vdda"], x, VDDA_LEFT_Y, 0.6)
+    to_edge("vdda", "met4", x, VDDA_LEFT_Y, left, SUPPLY, "vdda_left")
+    to_edge("vdda", "met4", VDDA_X, VDDA_RIGHT_Y, right, VDDA_RIGHT, "vdda_right")
+
+    # static controls and the latch outputs straight out
     x, y = stub["fast"]
-    d.port("met4", "fast", x, y, 0.6)
+    d.via(x, FAST_Y, "met3", "met4")
+    to_edge("fast", "met3", x, FAST_Y, right)
+    to_edge("pd", "met3", PD_X, pd_y, right)
+    for name, edge in (("preset", right), ("hit_dn", right), ("hit_up", left)):
+        _, x, y = core_ports[name]
+        to_edge(name, "met3", x, y, edge)
+
+    # clock and outputs up the strip on met2
+    for name, (x, y) in CLIMB.items():
+        _, exit_x, track = core_ports[name]
+        d.wire("met3", exit_x, track, x, track)
+        for level in (track, y):
+            d.via(x, level, "met2", "met3")
+        d.wire("met2", x, track, x, y)
+        to_edge(name, "met3", x, y, right)
+    return pins
 
 
 def main():

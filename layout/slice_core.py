@@ -33,6 +33,15 @@ REPLICA_GAP = 4.0
 REPLICA_Y = AMP_Y + AMP_HEIGHT + 3.5
 RAIL = 0.48
 TRUNK = 1.0
+# the pad's landing on met5, past the lid's top edge by the met5 spacing
+LANDING = 2.0
+LANDING_SPACE = 1.6
+# escapes above the amplifiers, out to the right past the lid
+EXIT_X = 55.0
+CLOCK_TRACK = 50.3
+UP_TRACK = 51.0
+DN_TRACK = 51.7
+PRESET_TRACK = 13.3
 
 
 def up(drawing, spot, top):
@@ -67,8 +76,9 @@ def draw(drawing):
     gates = draw_precharge(d, AXIS - PRECHARGE_PAD_X, PRECHARGE_BOTTOM)
     control = draw_control(d, CONTROL_X, 0)
     lid_x = AXIS - REPLICA_GAP / 2 - REPLICA_WIDTH - 3.0
-    tie = draw_replicas(d, lid_x, REPLICA_Y, REPLICA_WIDTH, REPLICA_HEIGHTS, REPLICA_GAP,
-                                 (amp_up["in_b"][1], amp_dn["in_b"][1]), amp_up["in_b"][2])
+    tabs = (amp_up["in_b"][1], amp_dn["in_b"][1])
+    replicas = draw_replicas(d, lid_x, REPLICA_Y, REPLICA_WIDTH, REPLICA_HEIGHTS, REPLICA_GAP, tabs,
+                             amp_up["in_b"][2], AXIS)
 
     # amplifier row rails, joined across the gaps and out to the trunks
     row_left, row_right = lid_x + 1.3 - TRUNK / 2, dn_x + AMP_WIDTH + LATCH_GAP + LATCH_WIDTH + 1.5 + TRUNK / 2
@@ -85,13 +95,14 @@ def draw(drawing):
 
     # vssa: a trunk from the lid's tie down the left edge to the rail along the bottom
     trunk_x = lid_x + 1.3
-    d.wire("met4", trunk_x, tie[2], trunk_x, 0.33, TRUNK)
+    d.wire("met4", trunk_x, replicas["vssa"][2], trunk_x, 0.33, TRUNK)
     d.via(trunk_x, low, "met1", "met4")
     d.via(trunk_x, 0.33, "met3", "met4")
     for spot in (gates["vssa"], control["vssa"]):
         up(d, spot, "met3")
     d.wire("met3", trunk_x, 0.33, control["vssa"][1], 0.33, 0.6)
     labels["vssa"] = ("met4", trunk_x, 10.0)
+    labels["vssa_left"], labels["vssa_right"] = replicas["tie_left"], replicas["tie_right"]
 
     # vsw: a trunk down the right edge to the header and the precharge inverters
     vsw_x = row_right - TRUNK / 2
@@ -115,15 +126,18 @@ def draw(drawing):
     d.wire("met3", gates["vdda"][1], rail_y, control["vdda"][1], rail_y, 0.6)
     labels["vdda"] = ("met3", gates["vdda"][1] + 2.0, rail_y)
 
-    # pad: up the axis from the pad gates to both amplifiers' a inputs
+    # pad: up the axis from the pad gates to both amplifiers' a inputs, and on between the amplifiers
+    # and the plates to the landing past the lid
     pad_x, pad_y = up(d, gates["pad"], "met4")
     in_up, in_dn = amp_up["in_a"], amp_dn["in_a"]
-    d.wire("met4", pad_x, pad_y, pad_x, in_up[2])
+    landing_y = replicas["top"] + LANDING_SPACE + LANDING / 2
+    d.wire("met4", pad_x, pad_y, pad_x, landing_y)
     d.via(pad_x, in_up[2], "met3", "met4")
     for spot in (in_up, in_dn):
         up(d, spot, "met3")
     d.wire("met3", in_up[1], in_up[2], in_dn[1], in_dn[2])
     labels["pad"] = ("met4", pad_x, pad_y + 3.0)
+    labels["landing"] = ("met4", pad_x, landing_y)
 
     # replicas: from each b input down past the amplifier's edge and across to its precharge gate,
     # so the route crosses no part of the amplifier on met3
@@ -131,10 +145,17 @@ def draw(drawing):
     for amp, net in ((amp_up, "ref_hi"), (amp_dn, "ref_lo")):
         dogleg(d, up(d, amp["in_b"], "met4"), route_y, up(d, gates[net], "met4"))
 
-    # clock to both amplifiers
+    # clock to both amplifiers, and out over the DN amplifier with a dummy spur over the UP one.
+    # The clock crosses each input node once on met3: the pad column here, the ref_lo tab on the
+    # way out and the ref_hi tab on the spur. Neither leg crosses the pad column again, so the
+    # pad and both replicas take about the same kick per farad.
     clock_up, clock_dn = up(d, amp_up["clk"], "met3"), up(d, amp_dn["clk"], "met3")
     d.wire("met3", clock_up[0], clock_up[1], clock_dn[0], clock_dn[1])
-    labels["clk"] = ("met3", AXIS, clock_up[1])
+    for (x, y), end in ((clock_up, tabs[0] - 1.0), (clock_dn, EXIT_X)):
+        d.wire("met2", x, y, x, CLOCK_TRACK)
+        d.via(x, CLOCK_TRACK, "met2", "met3")
+        d.wire("met3", x, CLOCK_TRACK, end, CLOCK_TRACK)
+    labels["clk"] = ("met3", EXIT_X, CLOCK_TRACK)
 
     # kick-cancelling dummies: the clock down from the UP amplifier's stub, each input's spur
     # across from its route to the gates
@@ -168,12 +189,33 @@ def draw(drawing):
     for net, channel in channels.items():
         dogleg(d, starts[net], channel, up(d, control[net], "met4"))
 
-    # outputs and controls labelled where they are
-    for name, spot in (("up_b", amp_up["buf_a"]), ("dn_b", amp_dn["buf_b"]), ("hit_up", latch_up["q"]),
-                       ("hit_dn", latch_dn["q"]), ("pd", control["pd"]), ("preset", control["preset"]),
-                       ("vhi", gates["vhi"]), ("vmid", gates["vmid"]), ("vlo", gates["vlo"])):
-        labels[name] = spot
-    for name, (layer, x, y) in labels.items():
+    # outputs out to the right above the amplifiers. up_b crosses the pad column and the ref_lo tab
+    # on met2, dn_b crosses the ref_lo tab on met2 under the dn_p track, and neither runs along them.
+    x, y = amp_up["buf_a"][1:]
+    hop_x = tabs[1] + 0.8
+    d.path("met2", [(x, y), (x, UP_TRACK), (hop_x, UP_TRACK)])
+    d.via(hop_x, UP_TRACK, "met2", "met3")
+    d.wire("met3", hop_x, UP_TRACK, EXIT_X, UP_TRACK)
+    labels["up_b"] = ("met3", EXIT_X, UP_TRACK)
+    x, y = amp_dn["buf_b"][1:]
+    rise_x = tabs[1] + 1.5
+    d.path("met2", [(x, y), (rise_x, y), (rise_x, DN_TRACK)])
+    d.via(rise_x, DN_TRACK, "met2", "met3")
+    d.wire("met3", rise_x, DN_TRACK, EXIT_X, DN_TRACK)
+    labels["dn_b"] = ("met3", EXIT_X, DN_TRACK)
+
+    # latch outputs and preset up to met3, where the slice takes them to its edges
+    for name, spot in (("hit_up", latch_up["q"]), ("hit_dn", latch_dn["q"])):
+        labels[name] = ("met3",) + up(d, spot, "met3")
+    _, x, y = control["preset"]
+    d.wire("met2", x, y, x, PRESET_TRACK)
+    d.via(x, PRESET_TRACK, "met2", "met3")
+    labels["preset"] = ("met3", x, PRESET_TRACK)
+    labels["pd"] = control["pd"]
+
+    # ladder taps labelled where they are
+    for name in ("vhi", "vmid", "vlo"):
+        layer, x, y = labels[name] = gates[name]
         d.port(layer, name, x, y)
     return labels
 
