@@ -51,15 +51,23 @@ coupling: layout
 replica: layout
 	signoff sim benches/sizing/sizing.toml rx_slice_cap --corner tt --samples 0 -j 1 --out $(or $(WORK),build/replica)
 
-# the drawn slice, its ladder and the AND tree, written under build/; the committed plots are made by layout-plot
-layout: build/layout/rx_slice.gds build/layout/ladder.gds build/layout/and_tree.gds
+# the drawn slice, its ladder, the AND tree and the whole macro with its LEF abstract, written
+# under build/; the committed plots are made by layout-plot
+layout: build/layout/rx_slice.gds build/layout/ladder.gds build/layout/and_tree.gds build/layout/rx_macro.gds \
+	build/layout/rx_macro.lef
 
 build/layout/%.gds: layout/*.py | $(VENV)/requirements.stamp
 	$(PYTHON) layout/$*.py $@
 
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	cd build/layout && LEF_GDS=$*.gds LEF_CELL=$* LEF_OUT=$*.lef magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/lef.tcl > $*.lef.log 2>&1
+	test -s $@ || { cat build/layout/$*.lef.log; exit 1; }
+
 layout-plot:
 	$(PYTHON) layout/rx_slice.py build/layout/rx_slice.gds --png doc/rx_slice.png
 	$(PYTHON) layout/and_tree.py build/layout/and_tree.gds --png doc/and_tree.png
+	$(PYTHON) layout/rx_macro.py build/layout/rx_macro.gds --png doc/rx_macro.png
 
 link: controller layout stimulus venv
 	signoff sim signoff/mikpad_rx.toml link --corner $(CORNER)
@@ -71,6 +79,7 @@ signoff: controller layout stimulus venv
 	signoff run signoff/mikpad_rx.toml
 	signoff run signoff/rx_slice.toml
 	signoff run signoff/and_tree.toml
+	signoff run signoff/rx_macro.toml
 
 # one slice against the sensor edge's lead, at tt, ss_cold and ff_hot
 window: layout

@@ -27,8 +27,8 @@ rsensor sensor electrode 5k
 ccouple electrode pad {coupling_100mv}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
-.param plate_ff=173
-cplate pad 0 {plate_ff*1e-15} $ 48 um met5 plate over the met4 shield
+.param plate_ff=181.6
+cplate pad 0 {plate_ff*1e-15} $ plate and route, from the drawn macro's extraction (scripts/budget.py)
 
 .param trip_floor_mv=20
 .param trip_ceiling_mv=80

@@ -9,24 +9,6 @@ xslice1 vdda vssa pad1 clk_s pd fast preset up_b1 dn_b1 hit_up1 hit_dn1 rx_slice
 xslice2 vdda vssa pad2 clk_s pd fast preset up_b2 dn_b2 hit_up2 hit_dn2 rx_slice
 xslice3 vdda vssa pad3 clk_s pd fast preset up_b3 dn_b3 hit_up3 hit_dn3 rx_slice
 
-* plates
-* 48 um squares on met5 over the grounded met4 shield, 157 fF of area and 16 fF of fringe each
-cplate0 pad0 vssa 173f
-cplate1 pad1 vssa 173f
-cplate2 pad2 vssa 173f
-cplate3 pad3 vssa 173f
-
-* routes between the slices and the tree, until the macro is drawn
-cup_b0 up_b0 vssa 40f
-cup_b1 up_b1 vssa 40f
-cup_b2 up_b2 vssa 40f
-cup_b3 up_b3 vssa 40f
-cdn_b0 dn_b0 vssa 40f
-cdn_b1 dn_b1 vssa 40f
-cdn_b2 dn_b2 vssa 40f
-cdn_b3 dn_b3 vssa 40f
-cclk_s clk_s vssa 150f
-
 xtree vdda vssa clk pd up_b0 up_b1 up_b2 up_b3 dn_b0 dn_b1 dn_b2 dn_b3 clk_s up dn and_tree
 
 .ends rx_macro

@@ -63,3 +63,19 @@ def test_macro_run_needs_its_pad_step():
     assert figures("step_errors = 0\ndelay_ns = 6.2\npad_step_mv = 101.5\n", names)["pad_step_mv"] == 101.5
     with pytest.raises(CrossingError):
         figures("step_errors = 0\ndelay_ns = 6.2\n", names)
+
+
+def test_crossings_list_the_drawn_cells_of_the_models_configuration():
+    import os
+    import tomllib
+
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+    def drawn(path):
+        with open(os.path.join(root, path), "rb") as handle:
+            config = tomllib.load(handle)
+        return config["library"]["cells"], {cell["name"]: cell["layout"] for cell in config.get("cell", [])}
+
+    assert drawn("benches/crossings/macro_passives.toml") == drawn("signoff/mikpad_rx.toml")
+    cells, layouts = drawn("signoff/mikpad_rx.toml")
+    assert set(cells) == set(layouts) == {"rx_slice", "rx_macro"}

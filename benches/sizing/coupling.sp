@@ -25,7 +25,7 @@ rsensor sensor electrode 5k
 ccouple electrode pad {coupling_ff*1e-15}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
-cplate pad 0 173f $ 48 um met5 plate over the met4 shield
+cplate pad 0 181.6f $ plate and route, from the drawn macro's extraction (scripts/budget.py)
 
 * tree input and wire
 xtree_up 0 up_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -22,7 +22,7 @@ rsensor 0 electrode 5k
 ccouple electrode pad {coupling_100mv}
 
 xdut vdda 0 pad clk pd fast preset up_b dn_b hit_up hit_dn rx_slice
-cplate pad 0 173f $ 48 um met5 plate over the met4 shield
+cplate pad 0 181.6f $ plate and route, from the drawn macro's extraction (scripts/budget.py)
 cwire_up up_b 0 40f
 cwire_dn dn_b 0 40f
 
