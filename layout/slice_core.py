@@ -28,7 +28,7 @@ CANCEL_X = 4.6
 CANCEL_Y = 19.1
 REPLICA_WIDTH = 26.0
 # trimmed from the extracted node capacitances (make replica) to half the pad node
-REPLICA_HEIGHTS = (40.4, 40.2)
+REPLICA_HEIGHTS = (45.3, 45.1)
 REPLICA_GAP = 4.0
 REPLICA_Y = AMP_Y + AMP_HEIGHT + 3.5
 RAIL = 0.48
