@@ -5,7 +5,7 @@ mikpad-rx is a four-pad capacitive-link receiver hard macro for SKY130 at 1.8 V.
 
 The precharge is self-setting. A slice returns its pad to VDD/2 as soon as both of its amplifiers have decided, and releases it after the falling clock edge, so no delayed clock is needed. The amplifiers compare the pad with replica nodes that sample the ladder taps through the same kind of gate on the same precharge pulse, so kickback and charge injection appear on both inputs of each amplifier alike.
 
-The macro consists of rx_macro, the transistor-level part (four slices and the AND tree), and rx_ctrl, a SystemVerilog controller built from sky130_fd_sc_hd cells. Each slice (``rx_slice``, the ladder and the slice core placed and wired) is drawn and extracted, 106.5 by 152.2 um (16,272 um2). The AND tree is drawn and extracted too, 75.2 by 35.6 um (2,678 um2), and the wires between the slices and the tree are estimates until the macro is drawn. The pad plate joins its slice at a 2 um met5 landing on the pad's axis, and any route from the plate to that landing belongs to the plate's 173 fF estimate.
+The macro consists of rx_macro, the transistor-level part (four slices, the AND tree and the four pad plates), and rx_ctrl, a SystemVerilog controller built from sky130_fd_sc_hd cells. rx_macro is drawn whole and extracted in every run, with its slices (106.5 by 161.4 um, 17,177 um2 each), its tree (75.2 by 35.6 um), the plates and every route between them. It is delivered as a GDS, a LEF abstract and an extracted netlist.
 
 Ports
 -----
@@ -53,6 +53,50 @@ Ports
 
 ``pd``, ``fast`` and ``preset`` run from rx_ctrl to the slices inside the macro and are not brought out.
 
+Outline and pins
+----------------
+
+rx_macro is a 311.9 by 437.7 um block (136,520 um2 by signoff's LVS figure) with its origin at the centre of the plate cluster, so it spans -155.96 to 155.96 um in x and -218.85 to 218.85 um in y. A ring along its edges carries vssa on met4 and vdda on met5. The LEF abstract (``build/layout/rx_macro.lef``, written by Magic with ``lef write -hide``) gives each pin on its own metal and the rest of the macro as one obstruction, so only the plates and the edge pins can be reached. The pin positions below are read from that LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Layer
+     - Position (um, origin at the cluster's centre)
+   * - ``pad0`` to ``pad3``
+     - met5
+     - 48 um squares centred at (-26.5, -26.5), (-26.5, 26.5), (26.5, 26.5) and (26.5, -26.5)
+   * - ``clk``, ``pd``, ``preset``, ``fast``
+     - met2
+     - bottom edge at x = 0, -10.8, -20.0 and 20.0
+   * - ``up``, ``dn``
+     - met2
+     - bottom edge at x = -33.4 and 33.4
+   * - ``hit_dn0``, ``hit_dn3``
+     - met2
+     - bottom edge at x = -40.0 and 40.0
+   * - ``hit_dn1``, ``hit_dn2``
+     - met2
+     - top edge at x = -40.0 and 40.0
+   * - ``hit_up0``, ``hit_up1``
+     - met3
+     - left edge at y = -118.4 and 118.4
+   * - ``hit_up3``, ``hit_up2``
+     - met3
+     - right edge at y = -118.4 and 118.4
+   * - ``vssa``
+     - met4
+     - the ring's left side, x = -155.96 to -151.96
+   * - ``vdda``
+     - met5
+     - the ring's right side, x = 151.96 to 155.96
+
+Each met2 and met3 pin is 0.3 um wide and ends on the outline.
+
+Every other layer inside the outline is obstruction. The four plates are the macro's top metal, 48 um squares at a 53 um pitch, and the sensor's electrodes face them directly. A 2 by 2 array at that pitch spans 106 by 106 um, about one twelfth of the macro's area.
+
 Operating conditions
 --------------------
 
@@ -73,11 +117,11 @@ Operating conditions
    * - pad step
      - at least 100 mV at the pad node, arriving in the sensing window (below)
    * - pad plate
-     - 173 fF to ``vssa`` (48 um square on met5 over a grounded met4 shield)
+     - 181.6 fF to ``vssa`` with its route (48 um square on met5 over a grounded met4 shield, extracted from the drawn macro)
 
 The specification's corners are tt (1.8 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance). The trip-point and false-edge rows also run each corner at 1.62 V and 1.98 V.
 
-With the plate, the slice's extracted gates and wiring, the neutraliser and the 100 mV bench's coupling capacitor of 16.74 fF, the pad node is 267.8 fF at tt (``make replica`` on commit 1aae09b). The replica nodes hold half of it within 0.03%.
+With the plate and its route, the slice's extracted gates and wiring, the neutraliser and the 100 mV bench's coupling capacitor of 18.09 fF, the pad node is 289.5 fF at tt (``make replica`` on commit 50ec7f3). The replica nodes hold half of it within 0.04%.
 
 The ladder is ratiometric, so the tap spacing follows the supply: 45 mV at 1.62 V and 55 mV at 1.98 V. The trip points lie near 45 mV at 1.62 V and near 57 mV at 1.98 V.
 
@@ -481,7 +525,11 @@ The figures below were drawn by that CI run. ``make datasheet`` draws them from 
 
 .. figure:: figures/rx_slice.png
 
-   The drawn slice, 106.5 by 152.2 um, plotted by the layout script from the same drawing as the GDS that every sign-off run extracts.
+   The drawn slice, 106.5 by 161.4 um, plotted by the layout script from the same drawing as the GDS that every sign-off run extracts.
+
+.. figure:: rx_macro.png
+
+   The drawn macro, plotted by ``make layout-plot`` from ``layout/rx_macro.py``: the plate cluster on the centre over its shield, slices 0 and 1 on the left and their mirror images 3 and 2 on the right, the tree below the cluster, the pad routes along the cluster's outer sides, and the supply ring.
 
 .. figure:: and_tree.png
 

@@ -141,6 +141,24 @@ Clock rail sag with the kick-cancelling dummies
 Slower clock edge on the drawn tree
    The tree's testbench on the extracted tree fails its own clock check at ss_cold (``clk_s`` at least 0.95 of the supply from 1.25 ns after the clock's edge), with 0.898, and ``make crossings`` gives 0.892 at the ss-hot crossing and 0.898 at ss_cold with low passives. The rails are not the cause: a probe of the same deck at ss_cold shows ``clk_s`` still rising at the window's start, 0.963 of the supply 1.75 ns after the edge and 0.995 after 2.75 ns, with ``vclk`` at 0.937 and never below 0.929. The drawn clock tracks (``clk_n`` and ``clk_p`` run the width of the tree, about 16 fF each) and the drawn ``clk_s`` wiring slow the driver's last stages, and the schematic gives 0.949 there. ``tree_merge`` gives no error at any corner with five mismatch samples, and the macro's step at those crossings has no error and at most 6.22 ns. The miss is on the pending list and is not mended yet.
 
+Drawn macro
+-----------
+
+Slice ports out of reach
+   The first macro placement could reach none of the slice's ports, because they were labelled where their nets meet the core, between the replica tabs and the pad column. The slice now brings every port to a side edge on met3 (the supplies on met4) and the pad's landing to its top edge, on its met4 column extended up the axis between the amplifiers and the replicas (``signoff run signoff/rx_slice.toml`` passes). The extended column took the slice's own pad wiring from 22.0 to 33.0 fF, most of it under the replica lid, and the replicas were re-trimmed.
+
+Clock crossings of the extended pad column
+   The column must cross the slice's clock wire. The clock's escape to the edge also crosses the ref_lo tab, so a dummy spur of the clock crosses the ref_hi tab once as well. The extracted clock couplings per farad of node are 4.95e-3 on the pad and 5.02e-3 and 4.67e-3 on the two replicas, a closer match than before the change (4.49e-3, 4.31e-3 and 3.60e-3). The nominal trip points at tt moved by -2.2 to +1.7 mV.
+
+Turn vias too close on met3
+   The first DRC of ``rx_macro`` failed met3 spacing at the turns of the bottom slices' decisions and clock under the shield. The turns are 0.8 um apart and their via2 landings were drawn long across the turn, 0.29 um from the next turn's wire. The landings now lie along the turning wire.
+
+Pad route over its own met4
+   With a met4 run of the pad's own net under each met5 route, plate and route extracted at 185.7 fF, over the 181.7 fF that the budget allows (173 fF + 5%), and the route alone at 12.4 fF against 10 fF (``scripts/budget.py``). Beneath the met5 route the met4 added its own area and fringe to the substrate. The routes now run over bare field with no metal of any net beneath them, and the slices' inner edges moved 1 um closer to the axis. Plate and route then extract at 181.6 fF, with the route at 8.2 fF.
+
+Edge pins half a width outside the ring
+   The first LEF gave a macro 0.07 um (met2) and 0.15 um (met3) larger than its supply ring, because each edge pin's wire was drawn through its end point by half its width. The pin wires now end on the edge.
+
 Receive controller
 ------------------
 
@@ -185,3 +203,7 @@ The opposite output read the held decision
 
 Long tap bars closer than planned
    The model's planted fault draws the two tap bars around vmid twice as long, which was expected to make the spacing 2/38 of the supply (104 mV at 1.98 V). The ladder's operating point gives 99.7 mV at ff_hot (``signoff sim`` of the model bench on a copy of commit aa14866's tree with the fault applied), because each bar's heads keep their length and only the body doubles. The worst threshold is then 119 mV at ff_hot and the bit error rate rounds to 1, so ``ber`` still fails on the fault, as it did at tt and ff_hot in the CI run of commit 826b7a6.
+
+Fault run past the bench's time-out
+   The CI run of commit d10234f failed because the ``tap_bars_long`` fault's model run at tt had not finished after 10 minutes. The fault moves both thresholds to about 93 mV, and the macro search started its bracket at 52 mV, so it took 13 macro runs instead of 5 (308 s here, longer on a loaded machine). Each search now brackets the model's own prediction first, and the fault's run takes 5 macro runs (225 s here).
+

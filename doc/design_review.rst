@@ -171,7 +171,7 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - The two ladder faults redraw only ``rx_slice.gds``. signoff plants a fault in a copy of the project with its build, so once ``rx_macro`` is listed with its layout the copy keeps the clean ``rx_macro.gds``, ``sleep`` reads about 4.09 nA instead of about 1,057 nA, and the faults check fails.
      - high
      - Every fault whose patch touches the ladder or the slice redraws both ``rx_slice.gds`` and ``rx_macro.gds``, and the macro's script draws its children in the same run and reads no prebuilt GDS.
-     - Not built yet: covered when the macro is drawn, by the ``ladder_switch_short`` and ``tap_bars_long`` faults in the CI run that first lists ``rx_macro`` with its layout. ``rx_macro`` stands on ``signoff/pending``.
+     - Built. Both faults' builds redraw ``rx_slice.gds`` and then ``rx_macro.gds``, and ``layout/rx_macro.py`` draws the slices and the tree in its own run. Covered by the ``ladder_switch_short`` and ``tap_bars_long`` faults of ``signoff/mikpad_rx.toml``, caught in ``signoff run signoff/mikpad_rx.toml --only faults`` on commit 50ec7f3 and in the CI run that the README records.
    * - R33
      - The tree's one row has five mismatch samples, and a bench that printed only ``merge_errors = 0`` would be refused, because signoff refuses a sampled row whose samples all print the same values.
      - high
@@ -181,7 +181,7 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - A crossings configuration that kept the schematic tree or macro would simulate other circuits than the rows do. Once the plates leave ``rx_macro.spice``, a schematic macro's pad node falls to about 92 fF and the 100 mV coupling capacitor gives about 290 mV.
      - medium
      - The crossings' configurations list the same drawn cells as the models configuration, ``make crossings`` runs the tree's testbench on the extracted tree, and every macro crossing run prints its pad step (``pad_step_mv`` of the ``step`` deck).
-     - ``make crossings``, recorded in the README. The macro part is covered when the macro is drawn.
+     - ``make crossings`` on commit 50ec7f3, recorded in the README: the macro's passive crossings ran on the drawn macro and every macro run printed a pad step of 100.7 to 101.2 mV. A test holds the macro crossings' cell list to the models configuration's.
    * - R35
      - With the spacing at 45 and 55 mV and 3 sigma of 11 to 13.5 mV, every trip point within 30 to 70 mV needs each amplifier's mean offset within +-(15 - 3 sigma) at every corner, about +-3.5 mV. The UP amplifier's mean spanned about 9 mV over the corners, so no fixed shift of the taps could reach the aim.
      - medium
@@ -191,6 +191,6 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - Mirroring the slices about both axes puts the plate cluster on the macro's centre, where the tree would have been. The tree's wake MIMs are contacted on met4, so a plate above them either shorts them through the shield or faces them across about 1.1 fF. Two 48 um plates 5 um apart over met4 extract at about 1.35 fF, over a 1 fF pad-to-pad budget.
      - medium
      - The tree sits beside the plate cluster on the vertical axis, never under it, with no met4 or met5 of a slice or of the tree inside the shield's square. The pad-to-pad budget is 1.5 fF for each adjacent pair.
-     - Not built yet: covered when the macro is drawn, by its extraction figures and LVS of ``rx_macro``. The tree is drawn with nothing on met5.
+     - Built. Covered by LVS of ``rx_macro`` in ``signoff run signoff/rx_macro.toml`` and by ``scripts/budget.py`` on the macro's extraction (commit 50ec7f3, README, Whole macro): 1.353 fF for each adjacent pad pair and 0.006 fF from any pad to a clocked net the macro adds.
 
 A second reading of the plan against the specification raised three more cases. The first is R10 and the second is R11 above. The third, rows bound to the extracted slice held in a table that accepts schematics, is R12 and R17.

@@ -53,6 +53,10 @@ BOTTOM_PIN_X = {"preset": -20.0, "fast": 20.0}
 TREE_VSSA_Y = 3.0
 TREE_VDDA_Y = and_tree.VDDA_Y
 
+# edge pins' wires end on the edge, not half a width past it
+HALF_MET2 = 0.07
+HALF_MET3 = 0.15
+
 SLICES = {0: (-1, -1), 1: (-1, 1), 2: (1, 1), 3: (1, -1)}
 
 
@@ -207,7 +211,7 @@ def draw(layout):
                     h.wire("met3", target, turn, target, tree_pins[f"{net}{k}"][2] + tree_dy)
             elif net == "hit_dn":
                 end = -outer_y if row == "bottom" else outer_y
-                h.wire("met2", track, y, track, end)
+                h.wire("met2", track, y, track, end - (1 if row == "top" else -1) * HALF_MET2)
                 h.port("met2", f"hit_dn{k}", track, end - 0.15 * (1 if row == "top" else -1))
             elif row == "top" and net in STATIC:
                 h.wire("met2", track, BUS_Y[net], track, y)
@@ -218,7 +222,7 @@ def draw(layout):
         layer, px, py = slice_pins["hit_up"]
         x, y = spot(k, px, py)
         x = -sx * x
-        h.wire(layer, x, y, -outer_x, y)
+        h.wire(layer, x, y, -outer_x + HALF_MET3, y)
         h.port(layer, f"hit_up{k}", -outer_x + 0.15, y)
 
     # clk_s: up the axis to the top slices, across under the shield to the bottom ones' tracks
@@ -253,12 +257,12 @@ def draw(layout):
         _, x, y = tree_pins[net]
         y += tree_dy
         d.via(x, y, "met2", "met3", horizontal=False)
-        d.wire("met2", x, y, x, -outer_y)
+        d.wire("met2", x, y, x, -outer_y + HALF_MET2)
         d.port("met2", net, x, -outer_y + 0.15)
     d.via(and_tree.PD_X, BUS_Y["pd"], "met2", "met3")
     for net, x in BOTTOM_PIN_X.items():
         d.via(x, BUS_Y[net], "met2", "met3")
-        d.wire("met2", x, BUS_Y[net], x, -outer_y)
+        d.wire("met2", x, BUS_Y[net], x, -outer_y + HALF_MET2)
         d.port("met2", net, x, -outer_y + 0.15)
 
 

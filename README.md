@@ -5,8 +5,8 @@ mikpad-rx is a four-pad capacitive-link receiver hard macro for SKY130 at 1.8 V.
 Two details set the circuit apart. The precharge is self-setting (`pre = preset | (done_up & done_dn)`): a slice returns its pad to VDD/2 as soon as both amplifiers have decided, with no delayed clock. The amplifiers never see a ladder tap directly. Each tap is sampled onto a replica node by the same kind of gate on the same `pre` pulse, and the replica holds half the pad node's capacitance, so kickback and charge injection land on both inputs of each amplifier alike.
 
 ```
- sensor ──┤├── pad[i] (48 um plate, 173 fF)
- 5 kOhm   16.8 fF  │
+ sensor ──┤├── pad[i] (48 um met5 plate and its route, 181.6 fF extracted)
+ 5 kOhm   18.1 fF  │
                    ▼
    ┌──────────────── rx_slice[i], i = 0..3 ─────────────────┐
    │ ladder (vhi, vmid, vlo) ─ precharge ─ ref_hi, pad, ref_lo │
@@ -60,7 +60,7 @@ The delay rose from 5.78 ns (CI on commit a908e53) to 6.37 ns with the drawn tre
 
 The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brought it to 5.70 ns at the cost of 6 uW. The four attempts are in the design notes.
 
-The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings), the drawn tree's clock check in its block testbench at ss_cold and two crossings, the macro that is not drawn yet, and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
+The pending list (`signoff/pending`) holds what is not yet met, each with its reason, and a release refuses it: the ladder's two open budgets (fast path and vmid residual, under Sensing window and crossings), the drawn tree's clock check in its block testbench at ss_cold and two crossings, and the missed stretch row `wake_250ns`. `signoff run` prints the same table with every corner in `build/signoff/NAME/spec/table.md`.
 
 ## Ports
 
@@ -95,11 +95,11 @@ On a fresh machine these two commands do all the set-up:
 
 Both commands were run on a clean clone of commit 2686463 with an empty HOME and PATH set to `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, so that the first `python3` was the system's own Python 3.13.5, which is marked externally managed and refuses `pip install`. `make test` made the virtual environment and passed 266 tests in 29.8 s, and `make link` then gave 0 bit errors and 128.2 uW at tt for the row `link_tt` in 259 s.
 
-`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` the three sign-off runs. `make layout` writes the slice's, the ladder's and the AND tree's GDS to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png` and `doc/and_tree.png` from them. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice and the tree, builds the controller, runs the tests and `signoff run` whole on each configuration in `signoff/` with `make window` beside them, runs `make datasheet`, and prints the pending list.
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` the four sign-off runs. `make layout` writes the GDS of the slice, the ladder, the AND tree and the whole macro, and the macro's LEF abstract, to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png`, `doc/and_tree.png` and `doc/rx_macro.png` from them. `python3 scripts/budget.py` reads the pad budget from the macro's and one slice's extractions. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice, the tree and the macro, builds the controller, runs the tests and `signoff run` whole on each configuration in `signoff/` with `make window` beside them, runs `make datasheet`, and prints the pending list.
 
 ## Layout
 
-`rx_slice`, one pad's receiver, is one drawn cell. `layout/rx_slice.py` draws `slice_core` with `layout/slice_core.py` and the ladder with `layout/ladder.py` in the same run, places the ladder below the core and wires them, all with klayout.db from the kit's layers. The core holds four precharge gates, both StrongARMs with their buffer chains, SR latches and kick-cancelling dummies, the self-setting gate, the header with its decap, and the two replica plates. The ladder holds the string, the fast path, the power-down switch and foot, and the three MIMs on the taps. The slice is 106.5 by 152.2 um (16,272 um2 by signoff's LVS figure), the core 64.0 by 101.4 um and the ladder 106.5 by 47.8 um. Every port of `rx_slice` is labelled on metal in the top cell, and vhi, vmid and vlo carry plain labels on their routes, so that the benches and the model probe them by name. The pad's plate estimate (173 fF) sits on the pad in `rx_macro` and in the one-slice benches, and the plate joins the slice at a 2 um met5 landing on the pad's axis. `make layout-plot` draws `doc/rx_slice.png`.
+`rx_slice`, one pad's receiver, is one drawn cell. `layout/rx_slice.py` draws `slice_core` with `layout/slice_core.py` and the ladder with `layout/ladder.py` in the same run, places the ladder below the core and wires them, all with klayout.db from the kit's layers. The core holds four precharge gates, both StrongARMs with their buffer chains, SR latches and kick-cancelling dummies, the self-setting gate, the header with its decap, and the two replica plates. The ladder holds the string, the fast path, the power-down switch and foot, and the three MIMs on the taps. The slice is 106.5 by 161.4 um (17,177 um2 by signoff's LVS figure), the core 64.0 by 109.7 um and the ladder 106.5 by 47.8 um. Every port of `rx_slice` is labelled on metal in the top cell at the slice's edge: the pad's met5 landing on the top edge at the pad's axis, `hit_up` and both supplies on the left edge, and the other ports and both supplies again on the right edge. The pad reaches its landing on its met4 column, extended up the axis between the amplifiers and between the replica plates. vhi, vmid and vlo carry plain labels on their routes, so that the benches and the model probe them by name. The one-slice benches carry the plate and its route as one capacitor of 181.6 fF on the pad, the figure of the macro's extraction. `make layout-plot` draws `doc/rx_slice.png`.
 
 | Part | How it is drawn |
 |---|---|
@@ -115,7 +115,7 @@ Both commands were run on a clean clone of commit 2686463 with an empty HOME and
 | tap decoupling | three 24 by 24 um MIMs over the row, their bottom plates one met3 sheet on vssa that also shields the string, their top plates on met4 |
 | taps to the core | straight met4 runs from the ladder's top edge into the precharge gates' tap ports, below the core's clock, `pre` and replica routes; vssa, vdda and `pd` cross the gap on met3 tracks |
 
-The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. The neutraliser added about 2.5 fF to the pad node, so the plates were trimmed from 39.7 and 39.5 um to 40.4 and 40.2 um high (design notes). `make replica` on the drawn slice of commit 1aae09b (extracted, tt) gives a pad node of 267.76 fF and replica nodes whose ratios to half of it are 1.0002 and 1.0003. The dummies' gates add about 17 fF to each input while the clock is low, and `make coupling` on the same slice sizes the 100 mV coupling capacitor at 16.74 fF and the 75 mV one at 12.35 fF (in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (134 devices by netgen's count after parallel fingers are merged, 11 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
+The replica plates are trimmed from the extraction to half the pad node with the 100 mV bench's coupling capacitor. The extended pad column and the macro's plate and route took the pad node from 267.76 to 289.45 fF, so the plates were trimmed from 40.4 and 40.2 um to 45.3 and 45.1 um high (design notes, Drawn macro). `make replica` on the slice of commit 50ec7f3 (extracted, tt) gives replica nodes whose ratios to half the pad node are 1.0000 and 1.0004. `make coupling` on the same slice sizes the 100 mV coupling capacitor at 18.09 fF and the 75 mV one at 13.35 fF (in `benches/coupling.inc`). Magic DRC, the kit's KLayout DRC, netgen LVS (134 devices by netgen's count after parallel fingers are merged, 11 ports) and extraction pass in `signoff run signoff/rx_slice.toml`, whose planted fault `pad_one_gate` wires the pad to the UP amplifier alone and is refused by LVS.
 
 The AND tree is a drawn cell of its own. `layout/and_tree.py` draws it with klayout.db and the helpers of `layout/devices.py`, 75.2 by 35.6 um (2,678 um2 by signoff's LVS figure), with nothing on met5 and only the two wake MIMs' top plates and their straps on met4, so that the macro's plates and shield can stay clear of it. `make layout-plot` draws `doc/and_tree.png`.
 
@@ -127,7 +127,37 @@ The AND tree is a drawn cell of its own. `layout/and_tree.py` draws it with klay
 | input ports | on the top edge at 1.2 um steps about the axis: `up_b0`, `dn_b0`, `up_b1`, `dn_b1` on the left and slices 3 and 2 in the mirror positions on the right; each input runs on one track to its gate, and the UP tracks are of one length (the DN tracks that cross the axis are 2.4 um longer) |
 | other ports | `clk_s` at the axis on the top edge; `clk`, `pd`, `up` and `dn` on the bottom edge; `vdda` and `vssa` at both side edges |
 
-The tree's schematic lost its nine wire estimates (40 fF on each input and 150 fF on `clk_s`), which now stand in `rx_macro.spice` on the nets between the slices and the tree until the macro is drawn, and in the tree's testbenches on its ports. Devices drawn as fingers are split in the schematic into the same total width, and every MOSFET carries its drawn junction areas. Magic DRC, the kit's KLayout DRC, netgen LVS (97 devices, 76 after parallel devices are merged) and extraction pass in `signoff run signoff/and_tree.toml`, whose planted fault `tree_input_on_dn` draws the gate of slice 1's UP input device on slice 1's DN wire and is refused by LVS. Both configurations of the receiver list the tree with its layout, so every macro row and the model's macro search simulate it extracted.
+The tree's schematic holds no wire estimate, because LVS refuses ideal elements, and neither does `rx_macro.spice` now that the macro's extraction carries every route. The tree's own testbenches and the one-slice benches keep the estimates of 40 fF on each input and 150 fF on `clk_s`, above the macro's extracted routes. Devices drawn as fingers are split in the schematic into the same total width, and every MOSFET carries its drawn junction areas. Magic DRC, the kit's KLayout DRC, netgen LVS (97 devices, 76 after parallel devices are merged) and extraction pass in `signoff run signoff/and_tree.toml`, whose planted fault `tree_input_on_dn` draws the gate of slice 1's UP input device on slice 1's DN wire and is refused by LVS. The receiver's configuration lists the whole macro with its layout, so every macro row and the model's macro search simulate the tree as drawn in the macro.
+
+### Whole macro
+
+`rx_macro` is drawn whole by `layout/rx_macro.py`, which draws the four slices and the tree in the same run (it reads no prebuilt GDS), and places and wires them with the four pad plates, all with klayout.db and no router. `make layout` writes `build/layout/rx_macro.gds` and its LEF abstract `build/layout/rx_macro.lef`, which Magic writes from the GDS with `lef write -hide` (`layout/lef.tcl`), so the pins lie on their own metal and the rest of the macro is one obstruction. `signoff extract signoff/rx_macro.toml rx_macro` writes the flat extracted netlist to `build/extracted/rx_macro.spice`, and that netlist is what every macro row simulates. The macro is 311.9 by 437.7 um (136,520 um2 by signoff's LVS figure). A 2 by 2 array at the reference's 53 um pitch spans 106 by 106 um, so the macro is about twelve times the area under its pads, most of it the four slices and the channels between them. `make layout-plot` draws `doc/rx_macro.png`.
+
+| Part | How it is drawn |
+|---|---|
+| plates | four 48 um met5 squares at a 53 um pitch (5 um apart), a 2 by 2 cluster on the macro's centre, `pad[3:0]` labelled on them; pad 0 lower left, 1 upper left, 2 upper right, 3 lower right |
+| shield | met4 on vssa under the cluster and 2 um beyond it, with nothing else on met4 or met5 inside that square; routes on met2 and met3 pass under it |
+| slices | slice 0 below the cluster on the left, 1 above it on the left, 3 and 2 their mirror images on the right, each slice's top edge (its landing) facing the cluster |
+| pad routes | met5, 1.6 um wide and 53.3 um long, from the slice's landing along the cluster's outer side into the plate's outer edge, over bare field with no metal of any net beneath and crossing no lid, MIM or clocked route; every route is the mirror image of the others |
+| tree | on the vertical axis below the cluster, between slices 0 and 3, its inputs facing the cluster and `clk`, `pd`, `up` and `dn` facing the bottom edge |
+| decisions and clock | on met2 tracks in the channel between each lower slice and the tree, then on met3 under the shield to the tree's inputs; the upper slices' routes run on met3 across the channel above the cluster and down under the shield on met2 |
+| controls | `pd`, `preset` and `fast` from the bottom edge on met3 buses under the tree, to the lower slices and on met2 tracks under the shield to the upper ones |
+| supplies | vssa on met4 and vdda on met5 over it, as a ring along the macro's edges and as straps in the channels, with each slice's supplies tied to the ring on its outer edge and to a channel strap on its inner edge, and the tree's rails tied to both channel straps; the vssa straps join the shield |
+| ports | `pad[3:0]` on the plates; `clk`, `pd`, `preset`, `fast`, `up`, `dn`, `hit_dn0` and `hit_dn3` on met2 at the bottom edge; `hit_dn1` and `hit_dn2` on met2 at the top edge; `hit_up[3:0]` on met3 at the side edges; vssa on the left ring and vdda on the right ring |
+
+`python3 scripts/budget.py` reads the pad budget from the macro's extraction and one slice's (Magic's default style, capacitance only). On commit 50ec7f3 it gave:
+
+| Quantity | Budget | Extracted |
+|---|---|---|
+| plate and route, each pad (macro's pad wiring less one slice's own 33.9 fF) | 164.4 to 181.7 fF (173 fF +-5%) | 181.55 to 181.57 fF |
+| route alone (plate and route less the plate's own 173.3 fF from the kit's met5-over-met4 table) | at most 10 fF | 8.22 to 8.24 fF |
+| the four pad nodes' wiring | equal within 0.5% | within 0.010% |
+| replica to half the pad node, tt (`make replica`) | within 1% | 1.0000 and 1.0004 |
+| pad to pad, each adjacent pair | at most 1.5 fF | 1.353 fF |
+| pad to a clocked net the macro adds (`clk`, `clk_s` beyond the slice's own 1.38 fF to its clock, any node of the tree) | at most 0.5 fF | 0.006 fF |
+| delay at ss_cold, whole macro (`signoff run signoff/rx_macro.toml`) | 6.5 ns | 6.06 ns |
+
+The decision and clock routes are matched within each row of slices, not between the rows, because the tree sits below the cluster. A lower slice's `up_b` and `dn_b` run about 58 um and its `clk_s` about 60 um, an upper slice's about 159 and 161 um. The extracted wiring of the whole net (the slice's own part, the route and the tree's input) is 30.5 to 30.8 fF on a lower slice's `up_b` and 35.4 to 35.8 fF on an upper one's, 24.5 to 25.0 and 32.0 to 32.8 fF on `dn_b`, and 184.7 fF on `clk_s` with the four slices' own clock wiring. Magic DRC, the kit's KLayout DRC, netgen LVS, extraction and signoff's LEF check (size, pins on their own nets, every shape covered) pass in `signoff run signoff/rx_macro.toml`, whose one row, `macro_delay`, is the `step` deck's delay at ss_cold on the whole drawn macro.
 
 In the `signoff sim` run folders of commit 9fda622 for `link` at tt (`signoff/mikpad_rx.toml`) and `slice_step` at tt (`signoff/rx_slice.toml`), `cells.spice` holds rx_slice as extracted by Magic and `run.sp` holds no schematic copy of rx_slice. `run.sp` still holds the schematic subcircuits `ladder` and `slice_core`, which the decks' own includes bring and which nothing instantiates, because the extracted slice is flat.
 
