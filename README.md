@@ -186,7 +186,7 @@ A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds 
 
 An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. The slice without the neutraliser (commit 9fda622) gave the same leads and 1.22, 4.65 and 0.69 ns. The drawn core with the schematic ladder gave the same leads and delays within 0.04 ns (commit e29f925). Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
 
-`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's and the tree's testbenches run on the cells as `signoff extract` writes them from their layouts (`benches/blocks/drawn.toml`, `signoff/and_tree.toml`). The passive crossings' configuration of the macro lists the same drawn cells as `signoff/mikpad_rx.toml`, and each macro run prints the step on pad 0 (`pad_step_mv`), which shows that the pads carry their load. The run of 2026-12-23 on commit 59ca6dd, with the drawn neutraliser and the drawn tree (25 runs, 8.8 CPU-min), wrote `build/crossings/crossings.csv`.
+`make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's and the tree's testbenches run on the cells as `signoff extract` writes them from their layouts (`benches/blocks/drawn.toml`, `signoff/and_tree.toml`). The passive crossings' configuration of the macro lists the same drawn cells as `signoff/mikpad_rx.toml` (the slice and the whole macro, held together by a test), and each macro run prints the step on pad 0 (`pad_step_mv`), which shows that the pads carry their load. The run of 2026-12-23 on commit 50ec7f3, with the whole macro drawn (25 runs, 149 s wall, 6.6 CPU-min), wrote `build/crossings/crossings.csv`.
 
 | Block (testbench) | ss hot | ff cold | ff 1.62 V hot | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
@@ -197,7 +197,7 @@ An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earl
 | macro (`step`), extracted, delay | 0 errors, 3.76 ns | 0 errors, 1.43 ns | 0 errors, 2.40 ns | 0 errors, 6.22 ns | 0 errors, 1.51 ns |
 | macro, step on pad 0 | 100.3 mV | 99.8 mV | 100.3 mV | 100.0 mV | 100.0 mV |
 
-The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The drawn tree's testbench misses its own clock check at ss hot and at ss with low passives: 1.25 ns after the clock's edge `clk_s` has reached only 0.892 and 0.898 of the supply against 0.95, because the drawn clock edge is slower, while the rails stay above 0.9. The schematic tree passed everywhere once its decoupling was doubled for the kick-cancelling dummies. The miss is on the pending list (design notes, Slower clock edge on the drawn tree), and the tree's `tree_merge` row and the macro's step pass at those crossings. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV (design notes, Trip window with mismatch). On the drawn slice of commit 9fda622 the macro's delays at the crossings were 1.18 to 5.63 ns. With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
+The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The drawn tree's testbench misses its own clock check at ss hot and at ss with low passives: 1.25 ns after the clock's edge `clk_s` has reached only 0.892 and 0.898 of the supply against 0.95, because the drawn clock edge is slower, while the rails stay above 0.9. The schematic tree passed everywhere once its decoupling was doubled for the kick-cancelling dummies. The miss is on the pending list (design notes, Slower clock edge on the drawn tree), and the tree's `tree_merge` row and the macro's step pass at those crossings. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV (design notes, Trip window with mismatch). On the whole drawn macro the macro's delays at the crossings are 1.39 to 5.90 ns, and each macro run's pad step is 100.7 to 101.2 mV. On the drawn slice of commit 9fda622, with the tree and plates as estimates, they were 1.18 to 5.63 ns. With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
 
 ## Model of errors and noise
 
