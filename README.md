@@ -90,12 +90,12 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make link` | makes the virtual environment, draws the slice, builds the controller for d_cosim and runs the main job: the whole macro, with its slices extracted from the layout, and rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
-| `make test` | makes the virtual environment, draws the slice and runs the tests that CI runs (`pytest`) |
+| `make link` | makes the virtual environment, draws the slice, the tree and the whole macro, builds the controller for d_cosim and runs the main job: the whole macro, extracted from its layout, and rx_ctrl recovering 60 LFSR bits at tt, judged as the row `link_tt` |
+| `make test` | makes the virtual environment, draws the cells and runs the tests that CI runs (`pytest`) |
 
 Both commands were run on a clean clone of commit 2686463 with an empty HOME and PATH set to `/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin`, so that the first `python3` was the system's own Python 3.13.5, which is marked externally managed and refuses `pip install`. `make test` made the virtual environment and passed 266 tests in 29.8 s, and `make link` then gave 0 bit errors and 128.2 uW at tt for the row `link_tt` in 259 s.
 
-`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` the four sign-off runs. `make layout` writes the GDS of the slice, the ladder, the AND tree and the whole macro, and the macro's LEF abstract, to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png`, `doc/and_tree.png` and `doc/rx_macro.png` from them. `python3 scripts/budget.py` reads the pad budget from the macro's and one slice's extractions. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice, because the slice's schematic holds no replica or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice, the tree and the macro, builds the controller, runs the tests and `signoff run` whole on each configuration in `signoff/` with `make window` beside them, runs `make datasheet`, and prints the pending list.
+`make link CORNER=ss_cold` runs another corner, `make wake` the wake-up bench, `make block BLOCK=ladder CORNER=tt` one block testbench on its schematic (`DRAWN=1` runs the ladder's testbench on the drawn and extracted ladder instead), and `make signoff` the four sign-off runs. `make layout` writes the GDS of the slice, the ladder, the AND tree and the whole macro, and the macro's LEF abstract, to `build/layout/`, and `make layout-plot` redraws `doc/rx_slice.png`, `doc/and_tree.png` and `doc/rx_macro.png` from them. `python3 scripts/budget.py` reads the pad budget from the macro's and one slice's extractions. `make replica` measures the pad and replica node capacitances of one slice at tt, `make coupling` sizes the bench coupling capacitors at tt (recorded in `benches/coupling.inc`), and `make window`, `make crossings` and `make extract-variants` make the records below. All of these simulate through `signoff sim`, which supplies the extracted slice and macro, because their schematics hold no replica, plate or wire capacitance. `make datasheet` draws the datasheet's curves into `doc/figures/` from the last whole `signoff run signoff/mikpad_rx.toml`, the table of `make window` and the layout script's plot, and fails on a missing or stale input. `.ci/run` makes the virtual environment, draws the slice, the tree and the macro, builds the controller, runs the tests and `signoff run` whole on each configuration in `signoff/` with `make window` beside them, runs `make datasheet`, and prints the pending list.
 
 ## Layout
 
