@@ -139,7 +139,7 @@ Times are given from the rising edge of ``clk``.
    * - 0 ns
      - ``clk`` rises, the amplifiers start to integrate, pads and replicas float
    * - at most 8 ns
-     - ``up`` or ``dn`` valid at the AND-tree output (6.37 ns at ss_cold, extracted slice and tree)
+     - ``up`` or ``dn`` valid at the AND-tree output (6.06 ns at ss_cold, extracted macro)
    * - after both decisions
      - each slice precharges its pad and replicas
    * - 50 ns
@@ -156,7 +156,7 @@ An UP sets ``data``, a DN clears it, and a cycle with both sets ``err`` and hold
 Sensing window
 --------------
 
-A pad sees a sensor edge only after its precharge pulse has ended, some nanoseconds after the falling clock edge. The lead below is counted from the start of the sensor's 2 ns ramp to the rising edge that judges it. ``make window`` swept it from 48 to 1 ns in 1 ns steps on one slice without mismatch (CI run of commit f4b3882, extracted slice).
+A pad sees a sensor edge only after its precharge pulse has ended, some nanoseconds after the falling clock edge. The lead below is counted from the start of the sensor's 2 ns ramp to the rising edge that judges it. ``make window`` swept it from 48 to 1 ns in 1 ns steps on one slice without mismatch (CI run of commit 4247251, extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -167,20 +167,20 @@ A pad sees a sensor edge only after its precharge pulse has ended, some nanoseco
      - Worst decision delay in the window
    * - tt
      - 41 to 1 ns
-     - 1.21 ns
+     - 1.22 ns
    * - ss_cold
      - 36 to 1 ns
-     - 4.75 ns
+     - 4.63 ns
    * - ff_hot
      - 43 to 1 ns
-     - 0.71 ns
+     - 0.73 ns
 
 An edge must therefore arrive at least 9, 14 and 7 ns after the falling clock edge at tt, ss_cold and ff_hot. Earlier edges lose the down step that follows an up step.
 
 Specification
 -------------
 
-Every figure comes from the whole CI run on a clean clone of commit f4b3882. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows, 5 for the tree's row and 2 for the false-edge row. Each slice, ladder and core together, and the AND tree are extracted from their layouts (Magic, capacitance only) in every run, while the wires between them and the pad plates are still estimates. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice and the tree's row to the drawn tree by their analog configurations. All three configurations ended SIGNOFF PASS.
+Every figure comes from the whole CI run on a clean clone of commit 4247251. The transistor figures were simulated in ngspice 45 by signoff, with 30 seeded mismatch samples for the trip rows, 10 for the step rows, 5 for the tree's row and 2 for the false-edge row. The whole macro, with its slices, tree, plates and routes, is extracted flat from its layout (Magic, capacitance only) in every macro run, and the one-slice rows run on the extracted slice with the macro's extracted plate and route on the pad. signoff's own table calls the macro rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The macro's delay is held to the drawn macro, the slice row to the drawn slice and the tree's row to the drawn tree by their analog configurations. All four configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -196,133 +196,139 @@ Every figure comes from the whole CI run on a clean clone of commit f4b3882. The
      - 0 bits
      - 0 bits
      - tt
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``link``: 60 LFSR bits recovered, every corner
      - 0 bits
      - 0 bits
      - tt, ss_cold, ff_hot
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``step_100mv``: +-100 mV pad step detected with its direction
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``trip_up``: UP trip point above VDD/2, mean +-3 sigma
      - 25 to 75 mV
-     - 34.4 to 67.6 mV
-     - 67.6 mV at ff_hot, 1.98 V
-     - CI, f4b3882
+     - 34.5 to 67.8 mV
+     - 67.8 mV at tt, 1.98 V
+     - CI, 4247251
      - extracted slice, met
    * - ``trip_dn``: DN trip point below VDD/2, mean +-3 sigma
      - 25 to 75 mV
-     - 33.4 to 64.8 mV
-     - 33.4 mV at ss_cold, 1.62 V
-     - CI, f4b3882
+     - 33.6 to 64.9 mV
+     - 33.6 mV at ss_cold, 1.62 V
+     - CI, 4247251
      - extracted slice, met
    * - ``false_edges``: false UP or DN over 60 idle cycles
      - 0 edges
      - 0 edges
      - every corner, 1.62 and 1.98 V, 2 samples each
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``delay``: sense clock edge to valid UP/DN
      - at most 8 ns
-     - 6.37 ns
+     - 6.06 ns
      - ss_cold
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
+   * - ``macro_delay``: the same delay, judged on the drawn macro
+     - at most 8 ns
+     - 6.06 ns
+     - ss_cold
+     - CI, 4247251
+     - extracted macro, met
    * - ``wake``: power-down release to the first correct bit
      - at most 500 ns
-     - 440.7 ns
+     - 440.8 ns
      - ss_cold, worst of four release cases
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``pd_current``: analog supply current in power-down
      - at most 100 nA
      - 4.09 nA
      - ff_hot
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``active_power``: analog active power at 10 MHz
      - at most 140 uW
-     - 131.9 uW
+     - 130.4 uW
      - tt
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``slice_step``: +-100 mV step on one slice
      - 0 errors
      - 0 errors
      - every corner, 10 samples each
-     - CI, f4b3882
+     - CI, 4247251
      - extracted slice, met
    * - ``tree_merge``: wrong UP or DN over every input pattern of the tree
      - 0 errors
      - 0 errors
      - every corner, 5 samples each
-     - CI, f4b3882
+     - CI, 4247251
      - extracted tree, met
    * - ``ber``: log10 of the bit error rate at a 100 mV step
      - at most -9
-     - -3342
+     - -3266
      - ff_hot
-     - CI, f4b3882
+     - CI, 4247251
      - model from runs of the extracted slice, met
    * - ``model_agreement``: 50% detection step, model against transistors
      - at most 10 mV
-     - 1.30 mV
+     - 1.89 mV
      - tt
-     - CI, f4b3882
+     - CI, 4247251
      - model against the extracted macro, met
    * - ``ctrl_bench``: controller's self-checking bench
      - 0 failures
      - 0 failures
      - Icarus, 3,233 cycles
-     - CI, f4b3882
+     - CI, 4247251
      - RTL, met
    * - ``ctrl_reset``: unknown outputs after reset
      - 0 outputs
      - 0 outputs
      - Icarus, 300 power-up cases
-     - CI, f4b3882
+     - CI, 4247251
      - RTL, met
    * - ``flow_violations``: routing and antenna violations
      - 0
      - 0
      - routed rx_ctrl
-     - CI, f4b3882
+     - CI, 4247251
      - routed layout, met
    * - ``flow_setup_slack``: worst setup slack, 5% derate
      - at least 0 ns
      - 7.53 ns
      - ss_n40C_1v60
-     - CI, f4b3882
+     - CI, 4247251
      - routed layout, met
    * - ``flow_hold_slack``: worst hold slack, 5% derate
      - at least 0 ns
      - 0.25 ns
      - ff_n40C_1v95
-     - CI, f4b3882
+     - CI, 4247251
      - routed layout, met
    * - ``step_75mv`` (stretch): +-75 mV step, no mismatch
      - 0 errors
      - 0 errors
      - every corner
-     - CI, f4b3882
-     - extracted slice and tree, met
+     - CI, 4247251
+     - extracted macro, met
    * - ``wake_250ns`` (stretch)
      - at most 250 ns
-     - 440.7 ns
+     - 440.8 ns
      - ss_cold
-     - CI, f4b3882
-     - extracted slice and tree, missed
+     - CI, 4247251
+     - extracted macro, missed
    * - ``ctrl_leakage`` (stretch): controller leakage from the cell library
      - reported
      - 750.5 nW
      - ff_100C_1v95
-     - CI, f4b3882
+     - CI, 4247251
      - routed layout, reported
 
 Bit error rate
@@ -334,7 +340,7 @@ The bit error rate comes from the model of errors and noise, whose inputs are bl
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (model, CI on f4b3882)
+   * - Figure (model, CI on 4247251)
      - tt
      - ss_cold
      - ff_hot
@@ -343,19 +349,19 @@ The bit error rate comes from the model of errors and noise, whose inputs are bl
      - 44.71 mV
      - 54.66 mV
    * - worst threshold, UP and DN
-     - 65.4, 62.5 mV
-     - 56.8, 54.5 mV
-     - 70.2, 67.6 mV
+     - 63.0, 62.2 mV
+     - 56.6, 55.4 mV
+     - 70.8, 68.1 mV
    * - noise estimate per amplifier
-     - 0.458 mV
-     - 0.455 mV
-     - 0.481 mV
+     - 0.454 mV
+     - 0.452 mV
+     - 0.477 mV
    * - log10 of the bit error rate
-     - -4980
-     - -7858
-     - -3342
+     - -5773
+     - -8007
+     - -3266
 
-At tt the model's 50% detection step of the four-pad OR is 51.93 mV for UP and 49.50 mV for DN, against 52.67 and 50.80 mV for the nominal transistor macro.
+At tt the model's 50% detection step of the four-pad OR is 51.63 mV for UP and 49.77 mV for DN, against 53.52 and 49.76 mV for the nominal drawn macro.
 
 Receive controller
 ------------------
@@ -366,7 +372,7 @@ rx_ctrl is placed and routed by the stock OpenROAD flow for sky130_fd_sc_hd in a
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (routed layout, CI on f4b3882)
+   * - Figure (routed layout, CI on 4247251)
      - ss_n40C_1v60
      - ff_n40C_1v95
      - ff_100C_1v95
@@ -388,7 +394,7 @@ The flow's constraints assume that ``up`` and ``dn`` are valid 8 ns after a risi
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with resistance and capacitance low, ff at 1.98 V and 85 C with both high). The run on commit 59ca6dd simulated the extracted slice and tree, and the ladder's and the tree's testbenches their extracted cells. Each macro run prints the step on pad 0, which shows that the pads carry their load.
+``make crossings`` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with resistance and capacitance low, ff at 1.98 V and 85 C with both high). The run on commit 50ec7f3 simulated the whole extracted macro and the extracted slice, and the ladder's and the tree's testbenches their extracted cells. Each macro run prints the step on pad 0, which shows that the pads carry their load.
 
 .. list-table::
    :header-rows: 1
@@ -425,19 +431,19 @@ Crossings
      - 0 errors
      - 0 errors
    * - macro (``step``), extracted, delay
-     - 0 errors, 3.76 ns
-     - 0 errors, 1.43 ns
-     - 0 errors, 2.40 ns
-     - 0 errors, 6.22 ns
-     - 0 errors, 1.51 ns
+     - 0 errors, 3.66 ns
+     - 0 errors, 1.39 ns
+     - 0 errors, 2.33 ns
+     - 0 errors, 5.90 ns
+     - 0 errors, 1.48 ns
    * - macro, step on pad 0
-     - 100.3 mV
-     - 99.8 mV
-     - 100.3 mV
-     - 100.0 mV
-     - 100.0 mV
+     - 101.1 mV
+     - 100.7 mV
+     - 101.2 mV
+     - 100.9 mV
+     - 100.9 mV
 
-The ladder's failures are its two open budgets, and the tree's are its clock rail check, all given under Known limits. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV.
+The ladder's failures are its two open budgets, and the tree's are its clock rail check, all given under Known limits. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV on the slice of commit f4b3882, before the macro was drawn and the replicas re-trimmed, and was not run again.
 
 Extraction variants
 -------------------
@@ -500,7 +506,7 @@ The drawn tree's testbench misses its own clock check at ss_cold and at two cros
 
 The neutraliser that centres the trip window is metal, so its effect follows the interconnect corner. In Magic's low capacitance variant the nominal UP trip point at tt and 1.98 V is 61.2 mV, which with 3 sigma of mismatch would come near 72 mV, inside the specification's 75 mV.
 
-The stretch row ``wake_250ns`` is missed at 440.7 ns against 250 ns. The worst case is a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge after the two wake-up cycles.
+The stretch row ``wake_250ns`` is missed at 440.8 ns against 250 ns. The worst case is a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge after the two wake-up cycles.
 
 Figures
 -------

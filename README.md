@@ -27,36 +27,37 @@ Two details set the circuit apart. The precharge is self-setting (`pre = preset 
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit f4b3882 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows, 5 for the tree's row and 2 for the false-edge row. Each slice, ladder and core together, and the AND tree are extracted from their layouts (Magic, capacitance only) in every run. The wires between the slices and the tree, and the pad plates, are still estimates in `rx_macro.spice`, because the macro itself is not drawn yet. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The slice row is held to the drawn slice and the tree's row to the drawn tree by their analog configurations. All three configurations ended SIGNOFF PASS.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 4247251 on 2026-12-23. The transistor figures were simulated in ngspice 45 by `signoff`, with 30 seeded mismatch samples for the trip rows, 10 for the step rows, 5 for the tree's row and 2 for the false-edge row. The whole macro (its four slices, the AND tree, the four pad plates and every route between them) is extracted flat from its layout (Magic, capacitance only) in every macro run, and the one-slice rows run on the extracted slice with the macro's extracted plate and route on the pad. signoff's own table calls the macro and model rows "met on the schematic", because a configuration of kind models holds no row to a drawn layout. The macro's delay is held to the drawn macro by `signoff/rx_macro.toml`, the slice row to the drawn slice and the tree's row to the drawn tree by their analog configurations. All four configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted slice and tree | met |
-| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted slice and tree | met |
-| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted slice and tree | met |
-| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 34.4 to 67.6 mV | 67.6 mV at ff_hot, 1.98 V | extracted slice | met |
-| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 33.4 to 64.8 mV | 33.4 mV at ss_cold, 1.62 V | extracted slice | met |
-| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted slice and tree | met |
-| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 6.37 ns | ss_cold | extracted slice and tree | met |
-| `wake`: power-down release to the first correct bit | at most 500 ns | 440.7 ns | ss_cold, worst of four release cases | extracted slice and tree | met |
-| `pd_current`: analog supply current in power-down | at most 100 nA | 4.09 nA | ff_hot | extracted slice and tree | met |
-| `active_power`: analog active power at 10 MHz | at most 140 uW | 131.9 uW | tt | extracted slice and tree | met |
+| `link_tt`: 60 LFSR bits recovered, tt | 0 bits | 0 bits | tt | extracted macro | met |
+| `link`: 60 LFSR bits recovered, every corner | 0 bits | 0 bits | tt, ss_cold, ff_hot | extracted macro | met |
+| `step_100mv`: +-100 mV pad step detected with its direction | 0 errors | 0 errors | every corner, 10 samples each | extracted macro | met |
+| `trip_up`: UP trip point above VDD/2, mean +-3 sigma | 25 to 75 mV | 34.5 to 67.8 mV | 67.8 mV at tt, 1.98 V | extracted slice | met |
+| `trip_dn`: DN trip point below VDD/2, mean +-3 sigma | 25 to 75 mV | 33.6 to 64.9 mV | 33.6 mV at ss_cold, 1.62 V | extracted slice | met |
+| `false_edges`: false UP or DN over 60 idle cycles | 0 edges | 0 edges | every corner, 1.62 and 1.98 V, 2 samples each | extracted macro | met |
+| `delay`: sense clock edge to valid UP/DN | at most 8 ns | 6.06 ns | ss_cold | extracted macro | met |
+| `macro_delay`: the same delay, judged on the drawn macro | at most 8 ns | 6.06 ns | ss_cold | extracted macro | met |
+| `wake`: power-down release to the first correct bit | at most 500 ns | 440.8 ns | ss_cold, worst of four release cases | extracted macro | met |
+| `pd_current`: analog supply current in power-down | at most 100 nA | 4.09 nA | ff_hot | extracted macro | met |
+| `active_power`: analog active power at 10 MHz | at most 140 uW | 130.4 uW | tt | extracted macro | met |
 | `slice_step`: +-100 mV step on one slice | 0 errors | 0 errors | every corner, 10 samples each | extracted slice | met |
 | `tree_merge`: wrong UP or DN over every input pattern of the tree | 0 errors | 0 errors | every corner, 5 samples each | extracted tree | met |
-| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -3342 | ff_hot | model, from runs of the extracted slice | met |
-| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 1.30 mV | tt | model against the extracted macro | met |
+| `ber`: log10 of the bit error rate at a 100 mV step | at most -9 | -3266 | ff_hot | model, from runs of the extracted slice | met |
+| `model_agreement`: 50% detection step, model against transistors | at most 10 mV | 1.89 mV | tt | model against the extracted macro | met |
 | `ctrl_bench`: controller's self-checking bench | 0 failures | 0 failures | Icarus, 3,233 cycles | RTL | met |
 | `ctrl_reset`: unknown outputs after reset | 0 outputs | 0 outputs | Icarus, 300 power-up cases | RTL | met |
 | `flow_violations`: routing and antenna violations | 0 | 0 | routed rx_ctrl | routed layout | met |
 | `flow_setup_slack`: worst setup slack, 5% derate | at least 0 ns | 7.53 ns | ss_n40C_1v60 | routed layout, extracted RC | met |
 | `flow_hold_slack`: worst hold slack, 5% derate | at least 0 ns | 0.25 ns | ff_n40C_1v95 | routed layout, extracted RC | met |
-| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted slice and tree | met |
-| `wake_250ns` (stretch) | at most 250 ns | 440.7 ns | ss_cold | extracted slice and tree | missed |
+| `step_75mv` (stretch): +-75 mV step, no mismatch | 0 errors | 0 errors | every corner | extracted macro | met |
+| `wake_250ns` (stretch) | at most 250 ns | 440.8 ns | ss_cold | extracted macro | missed |
 | `ctrl_leakage` (stretch): controller leakage | reported | 750.5 nW | ff_100C_1v95 | routed layout | reported |
 
-Every trip point, mean +-3 sigma, lies between 33.4 and 67.6 mV, inside the 30 to 70 mV that leaves 5 mV to each of the specification's limits. Before, the UP trip point reached 73.2 mV at ff_hot and 1.98 V (CI on commit a908e53), because its offset moved from -1.2 to +7.6 mV over the corners. Probes on the extracted slice showed that the other amplifier's decision explains at most 1.8 mV of that, and a neutraliser of about 1 fF of metal from the pad to each amplifier's reference-side drain now keeps the nominal offsets within -3.1 to +2.8 mV at every corner and supply (design notes, Trip window). The ladder is ratiometric, so the trip points sit near 45 mV at 1.62 V and near 57 mV at 1.98 V. The neutraliser is metal, so it follows Magic's extraction variants more than the replicas do (Layout).
+Every trip point, mean +-3 sigma, lies between 33.6 and 67.8 mV, inside the 30 to 70 mV that leaves 5 mV to each of the specification's limits, with the pad node grown to 289.5 fF by the macro's plate and route and the replicas re-trimmed to it. Before, the UP trip point reached 73.2 mV at ff_hot and 1.98 V (CI on commit a908e53), because its offset moved from -1.2 to +7.6 mV over the corners. Probes on the extracted slice showed that the other amplifier's decision explains at most 1.8 mV of that, and a neutraliser of about 1 fF of metal from the pad to each amplifier's reference-side drain kept the nominal offsets within -3.1 to +2.8 mV at every corner and supply on the slice of commit f4b3882 (design notes, Trip window). The ladder is ratiometric, so the trip points sit near 45 mV at 1.62 V and near 57 mV at 1.98 V. The neutraliser is metal, so it follows Magic's extraction variants more than the replicas do (Layout).
 
-The delay rose from 5.78 ns (CI on commit a908e53) to 6.37 ns with the drawn tree, whose clock edge is slower than the schematic's (design notes, Slower clock edge on the drawn tree), and the neutraliser, and the active power from 128.2 to 131.9 uW. The tree's own row gives a worst clock-to-output delay of 5.37 ns at tt, 5.83 ns at ss_cold and 5.17 ns at ff_hot with its inputs arriving 4.65 ns after the clock edge. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The power-down current is 4.09 nA, most of it from the drawn ladder's narrow driver fingers (design notes). The planted fault `ladder_switch_short` draws the ladder's power-down switch at the minimum length in both the schematic and `layout/ladder.py` and redraws `rx_slice.gds`, and its `sleep` run fails `pd_current`. The tree's planted fault `tree_input_on_dn` is refused by LVS.
+The delay is 6.06 ns on the whole drawn macro, against 6.37 ns with the tree drawn and the routes as estimates (CI on commit f4b3882) and 5.78 ns with the schematic tree (CI on commit a908e53), and the active power 130.4 uW. The tree's own row gives a worst clock-to-output delay of 5.37 ns at tt, 5.83 ns at ss_cold and 5.17 ns at ff_hot with its inputs arriving 4.65 ns after the clock edge. The wake figure comes from the wake after a sleep taken with the line high, where the first valid bit needs a falling and then a rising sensor edge. The power-down current is 4.09 nA, most of it from the drawn ladder's narrow driver fingers (design notes). The planted fault `ladder_switch_short` draws the ladder's power-down switch at the minimum length in both the schematic and `layout/ladder.py` and redraws `rx_slice.gds` and `rx_macro.gds`, and its `sleep` run on the drawn macro fails `pd_current` at 1,057 nA. `tap_bars_long` redraws both too and fails `ber`. The tree's planted fault `tree_input_on_dn` is refused by LVS.
 
 The delay row was missed on the extracted core at 9.99 ns (CI on commit ce47795): at ss_cold the kick at evaluation left the DN pair near its threshold. Each amplifier input now carries a dummy nMOS on the clock that hands the pair's channel charge back as the clock rises, which brought it to 5.70 ns at the cost of 6 uW. The four attempts are in the design notes.
 
@@ -197,7 +198,7 @@ An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earl
 | macro (`step`), extracted, delay | 0 errors, 3.76 ns | 0 errors, 1.43 ns | 0 errors, 2.40 ns | 0 errors, 6.22 ns | 0 errors, 1.51 ns |
 | macro, step on pad 0 | 100.3 mV | 99.8 mV | 100.3 mV | 100.0 mV | 100.0 mV |
 
-The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The drawn tree's testbench misses its own clock check at ss hot and at ss with low passives: 1.25 ns after the clock's edge `clk_s` has reached only 0.892 and 0.898 of the supply against 0.95, because the drawn clock edge is slower, while the rails stay above 0.9. The schematic tree passed everywhere once its decoupling was doubled for the kick-cancelling dummies. The miss is on the pending list (design notes, Slower clock edge on the drawn tree), and the tree's `tree_merge` row and the macro's step pass at those crossings. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV (design notes, Trip window with mismatch). On the whole drawn macro the macro's delays at the crossings are 1.39 to 5.90 ns, and each macro run's pad step is 100.7 to 101.2 mV. On the drawn slice of commit 9fda622, with the tree and plates as estimates, they were 1.18 to 5.63 ns. With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
+The drawn ladder misses its two open budgets at every crossing: the vmid residual is 4.3 to 5.1 mV against 2 mV, and the taps are 9.6 to 27.6 mV from final 150 ns after the release. At ss hot and at ff with high passives the taps are also 2.30 and 2.95 mV from final 100 ns after the release, against 1 mV. `make block BLOCK=ladder DRAWN=1` at ss_cold gives 1.54 mV at 100 ns and a residual of 4.33 mV, where the schematic gives 1.17 and 4.59 mV. Both budgets stay on the pending list with these figures. The drawn tree's testbench misses its own clock check at ss hot and at ss with low passives: 1.25 ns after the clock's edge `clk_s` has reached only 0.892 and 0.898 of the supply against 0.95, because the drawn clock edge is slower, while the rails stay above 0.9. The schematic tree passed everywhere once its decoupling was doubled for the kick-cancelling dummies. The miss is on the pending list (design notes, Slower clock edge on the drawn tree), and the tree's `tree_merge` row and the macro's step pass at those crossings. The trip bench with 30 mismatch samples at the ff-cold and ss-hot crossings, both supplies, gave every trip point within 33.8 to 67.4 mV on the slice of commit f4b3882, before the macro was drawn, and was not run again (design notes, Trip window with mismatch). On the whole drawn macro the macro's delays at the crossings are 1.39 to 5.90 ns, and each macro run's pad step is 100.7 to 101.2 mV. On the drawn slice of commit 9fda622, with the tree and plates as estimates, they were 1.18 to 5.63 ns. With the schematic ladder and the drawn core (commit 1105041) the macro's delays were 1.18 to 5.54 ns and the ladder's figures 1.83 and 1.85 mV at 100 ns.
 
 ## Model of errors and noise
 
@@ -264,12 +265,12 @@ The whole `.ci/run` on a clean clone of commit f4b3882 with an empty HOME took 3
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: ladder, precharge, strongarm, sr_latch, slice_core, rx_slice, and_tree, rx_macro |
-| `layout/` | the klayout.db scripts that draw rx_slice, its ladder and slice_core, and the AND tree, with their sub-cells and drawing helpers |
+| `layout/` | the klayout.db scripts that draw rx_slice, its ladder and slice_core, the AND tree and the whole rx_macro, with their sub-cells and drawing helpers, and the Magic script that writes the macro's LEF |
 | `rtl/` | rx_ctrl.sv, the receive controller, and in `rtl/tb/` its self-checking bench, the behavioural macro and the reset test |
 | `flow/` | the OpenROAD flow's configuration, constraints and hooks for rx_ctrl, and the timing script |
 | `benches/` | specification benches, the model's decks in `benches/model/`, block testbenches, the generated stimulus and coupling files, and the configurations of the sizing, crossings and variants runs and of the drawn ladder's extraction |
-| `mikpad/` | Python measurements (LFSR, bit and wake figures, waveform reader), the model's equations and the stimulus generator |
-| `scripts/` | command-line entries for the stimulus, the coupling sizing, block corners, the window, the crossings, the extraction variants, the model, controller and flow benches, and the datasheet's curves |
+| `mikpad/` | Python measurements (LFSR, bit and wake figures, waveform reader, extracted wiring), the model's equations and the stimulus generator |
+| `scripts/` | command-line entries for the stimulus, the coupling sizing, block corners, the window, the crossings, the extraction variants, the pad budget, the model, controller and flow benches, and the datasheet's curves |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | datasheet, design review, design notes, the layout plots of the slice and the tree, and the datasheet's curves in `doc/figures/` |
+| `doc/` | datasheet, design review, design notes, the layout plots of the slice, the tree and the macro, and the datasheet's curves in `doc/figures/` |
