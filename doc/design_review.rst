@@ -171,7 +171,7 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - The two ladder faults redraw only ``rx_slice.gds``. signoff plants a fault in a copy of the project with its build, so once ``rx_macro`` is listed with its layout the copy keeps the clean ``rx_macro.gds``, ``sleep`` reads about 4.09 nA instead of about 1,057 nA, and the faults check fails.
      - high
      - Every fault whose patch touches the ladder or the slice redraws both ``rx_slice.gds`` and ``rx_macro.gds``, and the macro's script draws its children in the same run and reads no prebuilt GDS.
-     - Built. Both faults' builds redraw ``rx_slice.gds`` and then ``rx_macro.gds``, and ``layout/rx_macro.py`` draws the slices and the tree in its own run. Covered by the ``ladder_switch_short`` and ``tap_bars_long`` faults of ``signoff/mikpad_rx.toml``, caught in ``signoff run signoff/mikpad_rx.toml --only faults`` on commit 50ec7f3 and in the CI run that the README records.
+     - Built. Both faults' builds redraw ``rx_slice.gds`` and then ``rx_macro.gds``, and ``layout/rx_macro.py`` draws the slices and the tree in its own run. Covered by the ``ladder_switch_short`` and ``tap_bars_long`` faults of ``signoff/mikpad_rx.toml``, both caught in the CI run of commit 4247251 (``ladder_switch_short``'s ``sleep`` run on the drawn macro read 1,057 nA against 100 nA, and ``tap_bars_long`` took ``ber`` to 0).
    * - R33
      - The tree's one row has five mismatch samples, and a bench that printed only ``merge_errors = 0`` would be refused, because signoff refuses a sampled row whose samples all print the same values.
      - high
