@@ -207,3 +207,6 @@ Long tap bars closer than planned
 Fault run past the bench's time-out
    The CI run of commit d10234f failed because the ``tap_bars_long`` fault's model run at tt had not finished after 10 minutes. The fault moves both thresholds to about 93 mV, and the macro search started its bracket at 52 mV, so it took 13 macro runs instead of 5 (308 s here, longer on a loaded machine). Each search now brackets the model's own prediction first, and the fault's run takes 5 macro runs (225 s here).
 
+CI time with the whole macro drawn
+   The first CI run with the whole macro drawn (commit 4247251) took 31.1 min wall and 197.2 CPU-min, over the 30-minute aim, with the models configuration's rows at 21.4 min and its faults at 6.1 min before the three short configurations ran one after another. Those three now run beside the models configuration, and the next run (commit b7bfbcc) took 29.3 min wall and 190.4 CPU-min with the same table.
+
