@@ -60,9 +60,10 @@ build/layout/%.gds: layout/*.py | $(VENV)/requirements.stamp
 	$(PYTHON) layout/$*.py $@
 
 build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	rm -f $@
 	cd build/layout && LEF_GDS=$*.gds LEF_CELL=$* LEF_OUT=$*.lef magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/lef.tcl > $*.lef.log 2>&1
-	test -s $@ || { cat build/layout/$*.lef.log; exit 1; }
+	grep -q '^ *PIN ' $@ || { cat build/layout/$*.lef.log; rm -f $@; echo "no pin in $@"; exit 1; }
 
 layout-plot:
 	$(PYTHON) layout/rx_slice.py build/layout/rx_slice.gds --png doc/rx_slice.png

@@ -159,6 +159,9 @@ Pad route over its own met4
 Edge pins half a width outside the ring
    The first LEF gave a macro 0.07 um (met2) and 0.15 um (met3) larger than its supply ring, because each edge pin's wire was drawn through its end point by half its width. The pin wires now end on the edge.
 
+Empty LEF from a missing kit
+   With ``PDK_ROOT`` pointing at no kit, Magic still wrote a LEF, a 1 by 1 um macro with no pin, and ``make layout`` passed. The LEF rule now deletes the old file first and fails when the new one holds no pin.
+
 Receive controller
 ------------------
 
