@@ -8,7 +8,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout import and_tree, rx_slice  # noqa: E402
-from layout.devices import Drawing, command_line, grid  # noqa: E402
+from layout.devices import MIN_WIDTH, Drawing, command_line, grid  # noqa: E402
 
 # The cluster's centre is the origin. Slices 0 and 1 lie left of the vertical axis, 3 and 2 right
 # of it as their mirror images, 0 and 3 below the horizontal axis and 1 and 2 above it. The tree
@@ -53,10 +53,6 @@ BOTTOM_PIN_X = {"preset": -20.0, "fast": 20.0}
 TREE_VSSA_Y = 3.0
 TREE_VDDA_Y = and_tree.VDDA_Y
 
-# edge pins' wires end on the edge, not half a width past it
-HALF_MET2 = 0.07
-HALF_MET3 = 0.15
-
 SLICES = {0: (-1, -1), 1: (-1, 1), 2: (1, 1), 3: (1, -1)}
 
 
@@ -96,10 +92,14 @@ def draw(layout):
     tree_dy = TREE_TOP - tree_cell.dbbox().top
     d = Drawing("rx_macro", layout)
 
-    # slice k's spot for a point of rx_slice: left half unmirrored below, its inner edge at -GAP
+    # slice k's spot for a point of rx_slice: left half unmirrored below, its inner edge at -GAP;
+    # inner(x) is the same point's x drawn through Half, the same for every slice
     def spot(k, x, y):
         sx, sy = SLICES[k]
         return sx * (right + GAP - x), sy * (top + EDGE - y)
+
+    def inner(x):
+        return x - right - GAP
 
     for k, (sx, sy) in SLICES.items():
         place(d, slice_cell, -sx, -sy, sx * (right + GAP), sy * (top + EDGE))
@@ -116,9 +116,8 @@ def draw(layout):
         d.square("met5", centre_x, centre_y, PLATE)
         d.port("met5", f"pad{k}", centre_x, centre_y, 4.0)
         _, land_x, land_y = slice_pins["pad"]
-        x, y = spot(k, land_x, land_y)
         h = Half(d, -sx, -sy)
-        x, y = -sx * x, -sy * y
+        x, y = inner(land_x), -sy * spot(k, land_x, land_y)[1]
         plate_edge = -(PITCH / 2 + PLATE / 2)
         h.wire("met5", x, y, x, ROUTE_Y, ROUTE)
         h.wire("met5", x, ROUTE_Y, plate_edge + 0.5, ROUTE_Y, ROUTE)
@@ -147,8 +146,7 @@ def draw(layout):
         for side, tap_x in (("left", -outer_x + RING / 2), ("right", STRAP_TAP)):
             for net in ("vssa", "vdda"):
                 layer, px, py = slice_pins[f"{net}_{side}"]
-                x, y = spot(k, px, py)
-                x = -sx * x
+                x, y = inner(px), spot(k, px, py)[1]
                 h.wire(layer, x, y, tap_x, y, 1.5)
                 if net == "vdda":
                     h.via(tap_x, y, layer, "met5")
@@ -189,8 +187,7 @@ def draw(layout):
         row = "bottom" if sy < 0 else "top"
         for net in ("up_b", "dn_b", "clk", "hit_dn", "pd", "preset", "fast"):
             layer, px, py = slice_pins[net]
-            x, y = spot(k, px, py)
-            x = -sx * x
+            x, y = inner(px), spot(k, px, py)[1]
             if row == "top" and net in ("up_b", "dn_b", "clk"):
                 target = 0.0 if net == "clk" else TREE_INPUT[(row, net)]
                 h.wire("met3", x, y, target, y)
@@ -211,7 +208,7 @@ def draw(layout):
                     h.wire("met3", target, turn, target, tree_pins[f"{net}{k}"][2] + tree_dy)
             elif net == "hit_dn":
                 end = -outer_y if row == "bottom" else outer_y
-                h.wire("met2", track, y, track, end - (1 if row == "top" else -1) * HALF_MET2)
+                h.wire("met2", track, y, track, end - (1 if row == "top" else -1) * MIN_WIDTH["met2"] / 2)
                 h.port("met2", f"hit_dn{k}", track, end - 0.15 * (1 if row == "top" else -1))
             elif row == "top" and net in STATIC:
                 h.wire("met2", track, BUS_Y[net], track, y)
@@ -220,9 +217,8 @@ def draw(layout):
     for k, (sx, sy) in SLICES.items():
         h = Half(d, -sx)
         layer, px, py = slice_pins["hit_up"]
-        x, y = spot(k, px, py)
-        x = -sx * x
-        h.wire(layer, x, y, -outer_x + HALF_MET3, y)
+        x, y = inner(px), spot(k, px, py)[1]
+        h.wire(layer, x, y, -outer_x + MIN_WIDTH["met3"] / 2, y)
         h.port(layer, f"hit_up{k}", -outer_x + 0.15, y)
 
     # clk_s: up the axis to the top slices, across under the shield to the bottom ones' tracks
@@ -257,12 +253,12 @@ def draw(layout):
         _, x, y = tree_pins[net]
         y += tree_dy
         d.via(x, y, "met2", "met3", horizontal=False)
-        d.wire("met2", x, y, x, -outer_y + HALF_MET2)
+        d.wire("met2", x, y, x, -outer_y + MIN_WIDTH["met2"] / 2)
         d.port("met2", net, x, -outer_y + 0.15)
     d.via(and_tree.PD_X, BUS_Y["pd"], "met2", "met3")
     for net, x in BOTTOM_PIN_X.items():
         d.via(x, BUS_Y[net], "met2", "met3")
-        d.wire("met2", x, BUS_Y[net], x, -outer_y + HALF_MET2)
+        d.wire("met2", x, BUS_Y[net], x, -outer_y + MIN_WIDTH["met2"] / 2)
         d.port("met2", net, x, -outer_y + 0.15)
 
 
