@@ -145,10 +145,10 @@ Drawn macro
 -----------
 
 Slice ports out of reach
-   The first macro placement could reach none of the slice's ports, because they were labelled where their nets meet the core, between the replica tabs and the pad column. The slice now brings every port to a side edge on met3 (the supplies on met4) and the pad's landing to its top edge, on its met4 column extended up the axis between the amplifiers and the replicas (``signoff run signoff/rx_slice.toml`` passes). The extended column took the slice's own pad wiring from 22.0 to 33.0 fF, most of it under the replica lid, and the replicas were re-trimmed.
+   The first macro placement could reach none of the slice's ports, because they were labelled where their nets meet the core, between the replica tabs and the pad column. The slice now brings every port to a side edge on met3 (the supplies on met4) and the pad's landing to its top edge, on its met4 column extended up the axis between the amplifiers and the replicas (``signoff run signoff/rx_slice.toml`` passes). The extended column took the slice's own extracted pad wiring from 22.0 to 33.0 fF (commit 0b43cc9), most of it under the replica lid, and the replicas were re-trimmed.
 
 Clock crossings of the extended pad column
-   The column must cross the slice's clock wire. The clock's escape to the edge also crosses the ref_lo tab, so a dummy spur of the clock crosses the ref_hi tab once as well. The extracted clock couplings per farad of node are 4.95e-3 on the pad and 5.02e-3 and 4.67e-3 on the two replicas, a closer match than before the change (4.49e-3, 4.31e-3 and 3.60e-3). The nominal trip points at tt moved by -2.2 to +1.7 mV.
+   The column must cross the slice's clock wire. The clock's escape to the edge also crosses the ref_lo tab, so a dummy spur of the clock crosses the ref_hi tab once as well. The extracted clock couplings per farad of node are 4.95e-3 on the pad and 5.02e-3 and 4.67e-3 on the two replicas, a closer match than before the change (4.49e-3, 4.31e-3 and 3.60e-3), from ``signoff extract signoff/rx_slice.toml rx_slice`` on commit 0b43cc9 and before it. The trip bench at tt without mismatch (``signoff sim``, extracted slice, before the replicas were re-trimmed) moved the trip points by -2.2 to +1.7 mV.
 
 Turn vias too close on met3
    The first DRC of ``rx_macro`` failed met3 spacing at the turns of the bottom slices' decisions and clock under the shield. The turns are 0.8 um apart and their via2 landings were drawn long across the turn, 0.29 um from the next turn's wire. The landings now lie along the turning wire.
