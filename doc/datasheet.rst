@@ -115,7 +115,7 @@ Operating conditions
    * - logic inputs
      - driven by sky130_fd_sc_hd cells (buf_2 or larger) from a digital supply at the level of ``vdda``
    * - pad step
-     - at least 100 mV at the pad node, arriving in the sensing window (below)
+     - at least 100 mV at the pad node, with its sensor edge starting 25 ns ahead of the rising edge that judges it
    * - pad plate
      - 181.6 fF to ``vssa`` with its route (48 um square on met5 over a grounded met4 shield, extracted from the drawn macro)
 
@@ -144,8 +144,8 @@ Times are given from the rising edge of ``clk``.
      - each slice precharges its pad and replicas
    * - 50 ns
      - ``clk`` falls, the amplifiers reset, the tree precharges and its output latches hold, rx_ctrl samples ``up`` and ``dn`` and updates ``data``, ``valid`` and ``err``
-   * - 64 to 99 ns
-     - a sensor edge starting in this span is seen at every corner (see Sensing window)
+   * - 75 ns
+     - the sensor edge starts here in every macro testbench, and every row of the specification is met with it (see Sensing window)
    * - 100 ns
      - the next rising edge evaluates the floating pad
 
@@ -175,7 +175,7 @@ A pad sees a sensor edge only after its precharge pulse has ended, some nanoseco
      - 43 to 1 ns
      - 0.73 ns
 
-An edge must therefore arrive at least 9, 14 and 7 ns after the falling clock edge at tt, ss_cold and ff_hot. Earlier edges lose the down step that follows an up step.
+These leads hold on one slice without mismatch at these three corners only, so they are no guaranteed window. On the whole macro an edge at the start of each lead is lost at tt and in some mismatch samples at ss_cold, and at ss, 1.62 V, 85 C an edge with a 36 ns lead is lost. On the one slice, an edge with a longer lead than the table's loses the down step that follows an up step.
 
 Specification
 -------------

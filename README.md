@@ -185,7 +185,7 @@ A pad sees a sensor edge only after its `pre` pulse has ended, some nanoseconds 
 | ss_cold | 36 to 1 ns | 4.75 ns |
 | ff_hot | 43 to 1 ns | 0.71 ns |
 
-An edge is therefore seen from 9, 14 and 7 ns after the falling clock edge. Earlier edges lose the down step that follows an up step. The slice without the neutraliser (commit 9fda622) gave the same leads and 1.22, 4.65 and 0.69 ns. The drawn core with the schematic ladder gave the same leads and delays within 0.04 ns (commit e29f925). Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
+These leads hold on one slice without mismatch at these three corners only, so they are no guaranteed window. On the whole macro an edge at the start of each lead is lost at tt and in some mismatch samples at ss_cold, and at ss, 1.62 V, 85 C an edge with a 36 ns lead is lost. On the one slice, an edge with a longer lead than the table's loses the down step that follows an up step. The slice without the neutraliser (commit 9fda622) gave the same leads and 1.22, 4.65 and 0.69 ns. The drawn core with the schematic ladder gave the same leads and delays within 0.04 ns (commit e29f925). Before the kick-cancelling dummies the extracted core gave 41 to 1, 36 to 1 and 43 to 2 ns (commit f91dba8), and an earlier run on the schematic 42 to 1, 39 to 1 and 44 to 2 ns.
 
 `make crossings` runs each block's shortest testbench once, without mismatch, at the crossings of the specification's ranges: ss at 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap low, ff at 1.98 V and 85 C with res and cap high). The slice and macro runs go through `signoff sim`, the two passive crossings through the configurations in `benches/crossings/`, and the ladder's and the tree's testbenches run on the cells as `signoff extract` writes them from their layouts (`benches/blocks/drawn.toml`, `signoff/and_tree.toml`). The passive crossings' configuration of the macro lists the same drawn cells as `signoff/mikpad_rx.toml` (the slice and the whole macro, held together by a test), and each macro run prints the step on pad 0 (`pad_step_mv`), which shows that the pads carry their load. The run of 2026-12-23 on commit 50ec7f3, with the whole macro drawn (25 runs, 149 s wall, 6.6 CPU-min), wrote `build/crossings/crossings.csv`.
 
