@@ -193,7 +193,7 @@ The plan was read before design work by reviewers who had no part in it, and aga
      - The tree sits beside the plate cluster on the vertical axis, never under it, with no met4 or met5 of a slice or of the tree inside the shield's square. The pad-to-pad budget is 1.5 fF for each adjacent pair.
      - Built. Covered by LVS of ``rx_macro`` in ``signoff run signoff/rx_macro.toml`` and by ``scripts/budget.py`` on the macro's extraction (commit 50ec7f3, README, Whole macro): 1.353 fF for each adjacent pad pair and 0.006 fF from any pad to a clocked net the macro adds.
    * - R37
-     - The window came from one slice without mismatch; on the macro, edges at its start are lost at tt, ss_cold with mismatch and ss hot.
+     - Simulated on the extracted macro: edges at the start of the one-slice, mismatch-free window are lost at tt, ss_cold with mismatch and ss hot.
      - medium
      - Documents state only the macro testbenches' 25 ns lead.
      - Macro rows use that lead.
