@@ -258,7 +258,7 @@ Each bench is a plain ngspice deck in `benches/` that prints the figure names of
 | `ctrl` | rx_ctrl in Icarus, the self-checking bench and the reset test | 1 (+1 for the planted fault) | 3 s, no corner |
 | `flow` | the stock OpenROAD flow of rx_ctrl and three timing runs | 1 | 52 s, no corner (57 CPU-s on two cores) |
 
-The whole `.ci/run` on a clean clone of commit 4247251 with an empty HOME took 31.1 min wall and 197.2 CPU-min (user and sys) on 8 cores, with the whole macro extracted in every macro run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one each on `rx_slice` and `and_tree`, `make window` and `make datasheet`. It passed 278 tests, ended SIGNOFF PASS on all four configurations and drew the figures in `doc/figures/`. That was over the 30-minute aim, so `.ci/run` now runs the three short configurations beside `mikpad_rx`. The whole `.ci/run` on a clean clone of commit b7bfbcc, which differs from 4247251 in that and in documents only, then took 29.3 min wall and 190.4 CPU-min with the same table and SIGNOFF PASS on all four configurations, within the 30-minute aim and the 200 CPU-minute budget. The models configuration's rows took 21.4 and 22.8 min of those two runs. The CI run of commit f4b3882, with the tree drawn and the plates and routes as estimates, took 32.9 min wall and 192.1 CPU-min (user and sys) on 8 cores, with the extracted slice and tree in every run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one each on `rx_slice` and `and_tree`, `make window` and `make datasheet`. It passed 271 tests, ended SIGNOFF PASS on all three configurations and drew the figures in `doc/figures/`. That was over the 30-minute aim, so `.ci/run` now runs `make window` beside the tests and sign-off runs. The whole `.ci/run` on a clean clone of commit 4b0c0e8, which differs from f4b3882 in that and in documents only, then took 27.4 min wall and 174.7 CPU-min with the same table, within the 30-minute aim and the 200 CPU-minute budget that a 2-core machine needs. The extracted tree makes each macro run 30 to 75% longer than with the schematic tree (the `link` run at ss_cold 464 s against 263 s), which is most of the rise from the CI run of commit a908e53, 23.6 min wall and 125.9 CPU-min. The extracted ladder adds 10 to 27% to the time of each macro run. The CI run of commit 826b7a6, with the schematic ladder, took 19.3 min wall and 104.3 CPU-min. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
+The whole `.ci/run` on a clean clone of commit 4247251 with an empty HOME took 31.1 min wall and 197.2 CPU-min (user and sys) on 8 cores, with the whole macro extracted in every macro run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one each on `rx_slice` and `and_tree`, `make window` and `make datasheet`. It passed 278 tests, ended SIGNOFF PASS on all four configurations and drew the figures in `doc/figures/`. That was over the 30-minute aim, so `.ci/run` now runs the three short configurations beside `mikpad_rx`. The whole `.ci/run` on a clean clone of commit b7bfbcc, which differs from 4247251 in that and in documents only, then took 29.3 min wall and 190.4 CPU-min with the same table and SIGNOFF PASS on all four configurations, within the 30-minute aim and the 200 CPU-minute budget. The models configuration's rows took 21.4 and 22.8 min of those two runs. The whole `.ci/run` on clean clones of commits 9cf6479 and 528988c, with an empty HOME, ran the same tests, configurations and benches as the run of b7bfbcc and gave the same table, 278 passed tests and SIGNOFF PASS on all four configurations, but took 38.2 and 33.6 min wall and 255.5 and 220.9 CPU-min (user and sys) on 8 cores, over the 30-minute aim and the 200 CPU-minute budget. The models configuration's rows took 30.6 and 26.4 min of them. Between those two runs nothing changed but one row of the design review, so the spread is the machine's. The CI run of commit 6762df2, with the same work, took 28.9 min wall and 188.7 CPU-min. The CI run of commit f4b3882, with the tree drawn and the plates and routes as estimates, took 32.9 min wall and 192.1 CPU-min (user and sys) on 8 cores, with the extracted slice and tree in every run, the model, the controller's benches and flow, three planted faults on `mikpad_rx` and one each on `rx_slice` and `and_tree`, `make window` and `make datasheet`. It passed 271 tests, ended SIGNOFF PASS on all three configurations and drew the figures in `doc/figures/`. That was over the 30-minute aim, so `.ci/run` now runs `make window` beside the tests and sign-off runs. The whole `.ci/run` on a clean clone of commit 4b0c0e8, which differs from f4b3882 in that and in documents only, then took 27.4 min wall and 174.7 CPU-min with the same table, within the 30-minute aim and the 200 CPU-minute budget that a 2-core machine needs. The extracted tree makes each macro run 30 to 75% longer than with the schematic tree (the `link` run at ss_cold 464 s against 263 s), which is most of the rise from the CI run of commit a908e53, 23.6 min wall and 125.9 CPU-min. The extracted ladder adds 10 to 27% to the time of each macro run. The CI run of commit 826b7a6, with the schematic ladder, took 19.3 min wall and 104.3 CPU-min. The run of commit 5aadc78 gave the same table but stopped in `make datasheet`, whose reading of the slow and fast corners' decks was wrong (design notes, Datasheet inputs at the slow and fast corners). The CI run of commit 673eca0, before the model and the controller's benches, took 13.2 min wall and 100.5 CPU-min, and that of commit ce47795, before the shorter time steps, 47.6 min wall and 274 CPU-min.
 
 ## Repository
 
